@@ -1,4 +1,7 @@
 Frequency response at maximum gain, offset loop released
+.include $ROOT/cells/vga_bias.spice
+.include $ROOT/cells/vga_ctrl.spice
+.include $ROOT/cells/vga_dcoc.spice
 .include $ROOT/cells/vga_core.spice
 .include $ROOT/cells/vga_top.spice
 

@@ -1,4 +1,7 @@
 Gain against control, whole analog top
+.include $ROOT/cells/vga_bias.spice
+.include $ROOT/cells/vga_ctrl.spice
+.include $ROOT/cells/vga_dcoc.spice
 .include $ROOT/cells/vga_core.spice
 .include $ROOT/cells/vga_top.spice
 

@@ -1,4 +1,7 @@
 Supply power with the amplifier enabled, whole macro
+.include $ROOT/cells/vga_bias.spice
+.include $ROOT/cells/vga_ctrl.spice
+.include $ROOT/cells/vga_dcoc.spice
 .include $ROOT/cells/vga_core.spice
 .include $ROOT/cells/vga_top.spice
 .include $ROOT/cells/vga_macro.spice

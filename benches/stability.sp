@@ -1,4 +1,7 @@
 Loop gain of every feedback loop in the analog top
+.include $ROOT/cells/vga_bias.spice
+.include $ROOT/cells/vga_ctrl.spice
+.include $ROOT/cells/vga_dcoc.spice
 .include $ROOT/cells/vga_core.spice
 
 * supplies and pins
@@ -21,9 +24,9 @@ Con outn 0 200f
 
 * blocks wired as in vga_top, with a probe in each loop
 XBIAS en nbias pbias bias_ok vdd 0 vga_bias
-XCTRL vctrl vcn vcn_rcv vcp vcp_rcv en nbias pbias vdd 0 vga_ctrl
+XCTRL vctrl vcn vcn_rcv vcp vcp_rcv vcm en nbias pbias vdd 0 vga_ctrl
 XDCOC outp outn fbp_drv fbn_drv cm_drv cm_rcv fast en nbias pbias vdd 0 vga_dcoc
-XCORE inp inn outp outn fbp fbn vcn vcp nbias pbias vdd 0 vga_core
+XCORE inp inn outp outn fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en vdd 0 vga_core
 
 * servo probe
 Vpservo vcp vcp_rcv DC 0 AC 0

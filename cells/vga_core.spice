@@ -1,29 +1,193 @@
 * Unit-cell cascade
-.subckt vga_core inp inn outp outn fbp fbn vcn vcp nbias pbias vdd vss
+
+* unit cell
+.subckt vga_cell inp inn outp outn vcn vcp nbias enb vdd vss
+
+* input pair, inp drives outn
+* 5 uA/um at L=0.35u: gm/ID near 14, so R_S degenerates gm to about 1 mS
+XM1 outn inp sp vss sg13_lv_nmos w=22u l=0.35u ng=4
+XM2 outp inn sn vss sg13_lv_nmos w=22u l=0.35u ng=4
+
+* split tails
+* 1 uA/um at L=1u mirrors nbias, VDS,sat near 130 mV, and holds 110 uA against the input common mode
+XM3 sp nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM4 sn nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+
+* degeneration
+* 400 ohm sets (gm + gmb) R_S/2 near 0.4, and 0.6 pF puts a zero near 660 MHz against the node poles
+XRS sp sn vss rppd w=2u l=2.84u b=0
+XCS sp sn cap_cmim w=20u l=20u
+
+* output common-mode resistors behind their enable switches
+* 14 kohm carries about 29 uA at tt, so the tail still feeds the NMOS loads at ss_cold
+XRLP rlp outp vss rppd w=1u l=54.2u b=0
+XRLN rln outn vss rppd w=1u l=54.2u b=0
+* 10u/0.13u drops 6 to 8 mV at the R_L current
+XSLP rlp enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XSLN rln enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+
+* differential load in two halves
+* 2 x 2.35 kohm, so R_par is 2 kohm per side with R_L; the tap is the output common mode
+XRDP outp cm vss rppd w=1u l=8.9u b=0
+XRDN cm outn vss rppd w=1u l=8.9u b=0
+
+* NMOS follower loads
+* 0.45 uA/um at L=0.26u at the largest load current keeps them near weak inversion
+XM5 vdd vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM6 vdd vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
+
+* PMOS current-source loads
+* up to 133 uA at ff_hot: 24u at L=0.5u keeps VSD - VDSAT above 50 mV there
+XM7 outp vcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XM8 outn vcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+
+* neutralisation
+* 24 fF, above the pair's 13 fF of Cgd, gave the widest flat response in the cascade sweep
+XCNP outn inn cap_cmim w=4u l=4u
+XCNN outp inp cap_cmim w=4u l=4u
+.ends vga_cell
+
+* offset-cancelling first stage with its own common-mode loop
+.subckt vga_cell_os inp inn outp outn fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en enb vdd vss
+
+* first unit half, input pair, inp drives outn
+XM1A outn inp spa vss sg13_lv_nmos w=22u l=0.35u ng=4
+XM2A outp inn sna vss sg13_lv_nmos w=22u l=0.35u ng=4
+
+* split tails
+XM3A spa nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM4A sna nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+
+* degeneration
+XRSA spa sna vss rppd w=2u l=2.84u b=0
+XCSA spa sna cap_cmim w=20u l=20u
+
+* output common-mode resistors behind their enable switches
+XRLPA rlpa outp vss rppd w=1u l=54.2u b=0
+XRLNA rlna outn vss rppd w=1u l=54.2u b=0
+XSLPA rlpa enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XSLNA rlna enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+
+* differential load in two halves, tap sensed by the common-mode servo
+XRDPA outp cm vss rppd w=1u l=8.9u b=0
+XRDNA cm outn vss rppd w=1u l=8.9u b=0
+
+* NMOS follower loads
+XM5A vdd vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM6A vdd vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
+
+* neutralisation
+XCNPA outn inn cap_cmim w=4u l=4u
+XCNNA outp inp cap_cmim w=4u l=4u
+
+* second unit half, sized as the first
+XM1B outn inp spb vss sg13_lv_nmos w=22u l=0.35u ng=4
+XM2B outp inn snb vss sg13_lv_nmos w=22u l=0.35u ng=4
+
+* split tails
+XM3B spb nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM4B snb nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+
+* degeneration
+XRSB spb snb vss rppd w=2u l=2.84u b=0
+XCSB spb snb cap_cmim w=20u l=20u
+
+* output common-mode resistors behind their enable switches
+XRLPB rlpb outp vss rppd w=1u l=54.2u b=0
+XRLNB rlnb outn vss rppd w=1u l=54.2u b=0
+XSLPB rlpb enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XSLNB rlnb enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+
+* differential load in two halves
+XRDPB outp cm vss rppd w=1u l=8.9u b=0
+XRDNB cm outn vss rppd w=1u l=8.9u b=0
+
+* NMOS follower loads
+XM5B vdd vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM6B vdd vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
+
+* neutralisation
+XCNPB outn inn cap_cmim w=4u l=4u
+XCNNB outp inp cap_cmim w=4u l=4u
+
+* main PMOS loads
+* 60% of two units' 48u, so the trim below covers the common-mode drift in both directions
+XM7 outp vcp vdd vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
+XM8 outn vcp vdd vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
+
+* common-mode trim sources
+* the other 40%, driven from zero to about twice its share by the servo
+XM7T outp trim_rcv vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+XM8T outn trim_rcv vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+
+* common-mode servo, the R_D tap against vcm
+* 2 uA a side; 16 um2 inputs hold sigma(Vos) near 1 mV, which the NMOS loads turn into about 3% of current
+XMS1 sd cm ts vss sg13_lv_nmos w=8u l=2u ng=2
+XMS2 trim vcm ts vss sg13_lv_nmos w=8u l=2u ng=2
+* mirror near weak inversion, so its diode stays within 0.45 V of vdd and the inputs keep
+* their drain-source voltage with vcm at 0.96 V
+XMS3 sd sd vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+XMS4 trim sd vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+* tail, 4 uA at nbias's 1 uA/um, behind its enable switch
+XMS5 ts nbias tse vss sg13_lv_nmos w=4u l=1u
+XMS6 tse en vss vss sg13_lv_nmos w=1u l=0.13u
+* 1 pF to vdd makes the servo output the dominant pole and holds the trim's VSG against supply steps
+XCS1 trim vdd cap_cmim w=26u l=26u
+* hold the trim off while disabled
+XMS7 trim en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* offset feedback pair, fbp drives outp
+* 1 uA/um at L=0.5u gives gm/ID near 21, so gm_fb is about a fifth of the stage's gm_eff
+XM9 outp fbp sf vss sg13_lv_nmos w=17u l=0.5u ng=2
+XM10 outn fbn sf vss sg13_lv_nmos w=17u l=0.5u ng=2
+
+* feedback pair tail
+* 33 uA at the tails' 1 uA/um, drawn in their 11 um fingers because narrower fingers carry about 11% less
+XM11 sf nbias vss vss sg13_lv_nmos w=33u l=1u ng=3
+
+* feedback pair sources
+* 16.5 uA each at pbias's 0.5 uA/um, so the pair takes no DC current from the stage's loads
+XM12 outp pbias vdd vdd sg13_lv_pmos w=33u l=1u ng=4
+XM13 outn pbias vdd vdd sg13_lv_pmos w=33u l=1u ng=4
+.ends vga_cell_os
+
+* cascade
+.subckt vga_core inp inn outp outn fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en vdd vss
+
+* enable inverter
+* drives 36 R_L switch gates and the clamps within a few ns
+XMIP enb en vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMIN enb en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * first stage with the offset feedback pair
-XS1 inp inn s1p s1n fbp fbn vcn vcp nbias pbias vdd vss vga_cell_os
+XS1 inp inn s1p s1n fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en enb vdd vss vga_cell_os
 
-* second stage, two cells in parallel
-XS2A s1p s1n s2p s2n vcn vcp nbias vdd vss vga_cell
-XS2B s1p s1n s2p s2n vcn vcp nbias vdd vss vga_cell
+* second stage, two cells in parallel, placed between the S3 cells
+XS2A s1p s1n s2p s2n vcn vcp nbias enb vdd vss vga_cell
+XS2B s1p s1n s2p s2n vcn vcp nbias enb vdd vss vga_cell
 
 * third stage, four cells in parallel to drive the sampler
-XS3A s2p s2n outp outn vcn vcp nbias vdd vss vga_cell
-XS3B s2p s2n outp outn vcn vcp nbias vdd vss vga_cell
-XS3C s2p s2n outp outn vcn vcp nbias vdd vss vga_cell
-XS3D s2p s2n outp outn vcn vcp nbias vdd vss vga_cell
+XS3A s2p s2n outp outn vcn vcp nbias enb vdd vss vga_cell
+XS3B s2p s2n outp outn vcn vcp nbias enb vdd vss vga_cell
+XS3C s2p s2n outp outn vcn vcp nbias enb vdd vss vga_cell
+XS3D s2p s2n outp outn vcn vcp nbias enb vdd vss vga_cell
 
-* estimated wire loads
-* Metal2 at 0.1 fF/um over a 40 um cell pitch: S1 to S2 runs about 100 um, S2 to S3 and the
-* S3 output bus about 160 um, and vcn, vcp and nbias cross all eight cells (about 400 um).
-* They stand until the drawn core's extraction replaces them.
-CW1P s1p vss 10f
-CW1N s1n vss 10f
-CW2P s2p vss 16f
-CW2N s2n vss 16f
-CW3P outp vss 16f
-CW3N outn vss 16f
+* inter-stage clamps
+* With en low the next pair's gates sit at vss, so no tail sees the supply.
+XCL1P s1p enb vss vss sg13_lv_nmos w=1u l=0.13u
+XCL1N s1n enb vss vss sg13_lv_nmos w=1u l=0.13u
+XCL2P s2p enb vss vss sg13_lv_nmos w=1u l=0.13u
+XCL2N s2n enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* estimated wire loads from the floorplan
+* A 45 um cell pitch in a core of about 380 by 45 um, with S2 between the S3 cells. They stand
+* until the drawn core's extraction replaces them.
+CW1P s1p vss 30f
+CW1N s1n vss 30f
+CW2P s2p vss 50f
+CW2N s2n vss 50f
+CW3P outp vss 45f
+CW3N outn vss 45f
 CWCN vcn vss 40f
 CWCP vcp vss 40f
 CWNB nbias vss 40f

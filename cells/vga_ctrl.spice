@@ -1,5 +1,5 @@
 * Control-voltage generator
-.subckt vga_ctrl vctrl vcn vcn_rcv vcp vcp_rcv en nbias pbias vdd vss
+.subckt vga_ctrl vctrl vcn vcn_rcv vcp vcp_rcv vcm en nbias pbias vdd vss
 
 * enable inverter
 XMEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -116,9 +116,11 @@ XRCM rf vcm vss rppd w=1u l=37u b=0
 XMSF vcm nbias vss vss sg13_lv_nmos w=12.6u l=4u ng=9
 
 * replica half-cell at one half, same finger widths as the cell
-XRL1 vdd rl1 vss rppd w=1u l=26.5u b=0
-XRL2 rl1 outr vss rppd w=1u l=26.5u b=0
-XMPR outr vcp_rcv vdd vdd sg13_lv_pmos w=5u l=0.5u
+* R_L doubled behind a switch of half the width, so the switch drops what the cells' do
+XSLR rlr enb vdd vdd sg13_lv_pmos w=5u l=0.13u
+XRL1 rlr rl1 vss rppd w=1u l=54.2u b=0
+XRL2 rl1 outr vss rppd w=1u l=54.2u b=0
+XMPR outr vcp_rcv vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 XMNR vdd vcn_rcv outr vss sg13_lv_nmos w=24u l=0.26u ng=4
 * input device as a diode, so the tail sees the cells' drain voltage
 XMDR outr outr tr vss sg13_lv_nmos w=11u l=0.35u ng=2
