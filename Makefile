@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq gmid signoff test pytest cm-sweep clean
+.PHONY: all seq gmid signoff test pytest crossings clean
 
 all: seq signoff
 
@@ -25,18 +25,35 @@ signoff: seq
 	  signoff run $$config || exit 1; \
 	done
 
-# gain bench at the ends of the input common-mode range, outside CI
-# Each level runs in a copy of the tracked files with the bench's 0.65 V replaced. Both levels
-# run even when a row misses, and the target then fails.
-cm-sweep:
-	@status=0; for cm in 0.60 0.70; do \
-	  copy=build/cm-sweep/cm$$cm; \
+# corner crossings and input common-mode ends, outside CI
+# Every block's shortest bench runs at the two crossings of benches/crossings.toml, then the
+# gain and headroom benches run at ss_cold and ff_hot with the input common mode at 0.60 and
+# 0.70 V, each level in a copy of the tracked files with the benches' 0.65 V replaced. Every
+# run goes ahead even when one misses, and the target then fails.
+crossings: seq
+	@mkdir -p build/crossings; status=0; \
+	for corner in ff_wcs_hot ss_bcs_cold; do \
+	  for bench in startup headroom ac gain; do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
+	    grep "^$$bench $$corner" build/crossings/$$bench-$$corner.log || status=1; \
+	  done; \
+	done; \
+	for cm in 0.60 0.70; do \
+	  copy=build/crossings/cm$$cm; \
 	  rm -rf $$copy && mkdir -p $$copy; \
 	  git ls-files -z | xargs -0 cp --parents -t $$copy; \
-	  sed -i "s/ 0.65 ac / $$cm ac /" $$copy/benches/gain.sp; \
-	  grep -q " $$cm ac " $$copy/benches/gain.sp || exit 1; \
-	  echo "cm-sweep: input common mode $$cm V"; \
-	  (cd $$copy && signoff sim signoff/vga.toml gain --corner tt) || status=1; \
+	  for bench in gain headroom; do \
+	    sed -i "s/ 0.65 ac / $$cm ac /" $$copy/benches/$$bench.sp; \
+	    grep -q " $$cm ac " $$copy/benches/$$bench.sp || exit 1; \
+	    for corner in ss_cold ff_hot; do \
+	      echo "crossings: $$bench at $$corner, input common mode $$cm V"; \
+	      (cd $$copy && signoff sim signoff/vga.toml $$bench --corner $$corner --samples 0) \
+	        > build/crossings/$$bench-$$corner-cm$$cm.log 2>&1 || status=1; \
+	      grep "^$$bench $$corner" build/crossings/$$bench-$$corner-cm$$cm.log || status=1; \
+	    done; \
+	  done; \
 	done; exit $$status
 
 pytest:

@@ -25,7 +25,10 @@ XMC2 pgate cascode drain vss sg13_lv_nmos w=160u l=0.5u ng=16
 * R_B
 * Trimmed for 110 uA in the tails (4.7 uA in the core). It drops 66 mV, above phi_t ln(8),
 * because the unit sits at the edge of moderate inversion.
-XRB degen vss vss rppd w=2u l=107.5u b=0
+XRB degen rbs vss rppd w=2u l=107.5u b=0
+* R_B's own switch, about 25 ohm against its 14 kohm. With en low the 160u pair and its
+* cascode otherwise leak 0.85 uA at ff_hot from the pulled-up PMOS gate.
+XSRB rbs en vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 
 * core disable
 * L=0.5u keeps the leakage small while en is high
@@ -47,7 +50,9 @@ XMNX nbias disable vss vss sg13_lv_nmos w=2u l=0.5u
 
 * pbias feed
 * two copies of the unit, cascoded like the core
-XMNP pfeed ngate vss vss sg13_lv_nmos w=40u l=1u ng=4
+XMNP pfeed ngate pfs vss sg13_lv_nmos w=40u l=1u ng=4
+* branch switch, 0.3 mV at 9 uA; the pulled-up pbias otherwise leaks 0.3 uA through the feed
+XSNP pfs en vss vss sg13_lv_nmos w=10u l=0.13u
 XMCP pbias cascode pfeed vss sg13_lv_nmos w=40u l=0.5u ng=4
 
 * pbias diode
@@ -61,7 +66,9 @@ XMPX pbias en vdd vdd sg13_lv_pmos w=2u l=0.5u
 * About 1 uA of pull-up (0.6 to 1.7 uA over the corners) against a unit copy of the NMOS
 * side, so idle falls once the core passes about a fifth of its current. The pull-up has no
 * path to vss while the core is off, so it draws nothing with en low.
-XMDP idle vss vdd vdd sg13_lv_pmos w=0.15u l=6u
+XMDP idle vss idles vdd sg13_lv_pmos w=0.15u l=6u
+* pull-up switch, on while en is high; the disabled pair's gate leaks 0.4 uA at ff_hot through the copy otherwise
+XSDP idles disable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMDN idle ngate vss vss sg13_lv_nmos w=20u l=1u ng=2
 
 * idle lift

@@ -1,7 +1,7 @@
 * Unit-cell cascade
 
 * unit cell
-.subckt vga_cell inp inn outp outn vcn vcp nbias enb vdd vss
+.subckt vga_cell inp inn outp outn vcn vcp nbias enb vddn vdd vss
 
 * input pair, inp drives outn
 * 5 uA/um at L=0.35u: gm/ID near 14, so R_S degenerates gm to about 1 mS
@@ -31,10 +31,10 @@ XSLN rln enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 XRDP outp cm vss rppd w=1u l=8.9u b=0
 XRDN cm outn vss rppd w=1u l=8.9u b=0
 
-* NMOS follower loads
+* NMOS follower loads on the switched rail
 * 0.45 uA/um at L=0.26u at the largest load current keeps them near weak inversion
-XM5 vdd vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
-XM6 vdd vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM5 vddn vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM6 vddn vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
 
 * PMOS current-source loads
 * up to 133 uA at ff_hot: 24u at L=0.5u keeps VSD - VDSAT above 50 mV there
@@ -42,13 +42,14 @@ XM7 outp vcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 XM8 outn vcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 
 * neutralisation
-* 24 fF, above the pair's 13 fF of Cgd, gave the widest flat response in the cascade sweep
-XCNP outn inn cap_cmim w=4u l=4u
-XCNN outp inp cap_cmim w=4u l=4u
+* 5.5u squares gave the widest response without peaking over 0.5 dB in a sweep of 4u to 5.5u
+* at ss_cold and ff_cold, at the bottom, middle and top of the control range
+XCNP outn inn cap_cmim w=5.5u l=5.5u
+XCNN outp inp cap_cmim w=5.5u l=5.5u
 .ends vga_cell
 
 * offset-cancelling first stage with its own common-mode loop
-.subckt vga_cell_os inp inn outp outn fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en enb vdd vss
+.subckt vga_cell_os inp inn outp outn fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en enb vddn vdd vss
 
 * first unit half, input pair, inp drives outn
 XM1A outn inp spa vss sg13_lv_nmos w=22u l=0.35u ng=4
@@ -73,12 +74,12 @@ XRDPA outp cm vss rppd w=1u l=8.9u b=0
 XRDNA cm outn vss rppd w=1u l=8.9u b=0
 
 * NMOS follower loads
-XM5A vdd vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
-XM6A vdd vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM5A vddn vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM6A vddn vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
 
 * neutralisation
-XCNPA outn inn cap_cmim w=4u l=4u
-XCNNA outp inp cap_cmim w=4u l=4u
+XCNPA outn inn cap_cmim w=5.5u l=5.5u
+XCNNA outp inp cap_cmim w=5.5u l=5.5u
 
 * second unit half, sized as the first
 XM1B outn inp spb vss sg13_lv_nmos w=22u l=0.35u ng=4
@@ -103,12 +104,12 @@ XRDPB outp cm vss rppd w=1u l=8.9u b=0
 XRDNB cm outn vss rppd w=1u l=8.9u b=0
 
 * NMOS follower loads
-XM5B vdd vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
-XM6B vdd vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM5B vddn vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
+XM6B vddn vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
 
 * neutralisation
-XCNPB outn inn cap_cmim w=4u l=4u
-XCNNB outp inp cap_cmim w=4u l=4u
+XCNPB outn inn cap_cmim w=5.5u l=5.5u
+XCNNB outp inp cap_cmim w=5.5u l=5.5u
 
 * main PMOS loads
 * 60% of two units' 48u, so the trim below covers the common-mode drift in both directions
@@ -159,18 +160,23 @@ XM13 outn pbias vdd vdd sg13_lv_pmos w=33u l=1u ng=4
 XMIP enb en vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMIN enb en vss vss sg13_lv_nmos w=2u l=0.13u
 
+* NMOS-load rail switch
+* The clamped outputs put the full supply across the followers with vcn at vss, and each
+* 48u/0.26u then leaks about 0.6 uA at ff_hot. 60u/0.13u drops about 15 mV at their 0.55 mA.
+XSWN vddn enb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
+
 * first stage with the offset feedback pair
-XS1 inp inn s1p s1n fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en enb vdd vss vga_cell_os
+XS1 inp inn s1p s1n fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en enb vddn vdd vss vga_cell_os
 
 * second stage, two cells in parallel, placed between the S3 cells
-XS2A s1p s1n s2p s2n vcn vcp nbias enb vdd vss vga_cell
-XS2B s1p s1n s2p s2n vcn vcp nbias enb vdd vss vga_cell
+XS2A s1p s1n s2p s2n vcn vcp nbias enb vddn vdd vss vga_cell
+XS2B s1p s1n s2p s2n vcn vcp nbias enb vddn vdd vss vga_cell
 
 * third stage, four cells in parallel to drive the sampler
-XS3A s2p s2n outp outn vcn vcp nbias enb vdd vss vga_cell
-XS3B s2p s2n outp outn vcn vcp nbias enb vdd vss vga_cell
-XS3C s2p s2n outp outn vcn vcp nbias enb vdd vss vga_cell
-XS3D s2p s2n outp outn vcn vcp nbias enb vdd vss vga_cell
+XS3A s2p s2n outp outn vcn vcp nbias enb vddn vdd vss vga_cell
+XS3B s2p s2n outp outn vcn vcp nbias enb vddn vdd vss vga_cell
+XS3C s2p s2n outp outn vcn vcp nbias enb vddn vdd vss vga_cell
+XS3D s2p s2n outp outn vcn vcp nbias enb vddn vdd vss vga_cell
 
 * inter-stage clamps
 * With en low the next pair's gates sit at vss, so no tail sees the supply.
