@@ -179,16 +179,4 @@ XCL1N s1n enb vss vss sg13_lv_nmos w=1u l=0.13u
 XCL2P s2p enb vss vss sg13_lv_nmos w=1u l=0.13u
 XCL2N s2n enb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* estimated wire loads from the floorplan
-* A 45 um cell pitch in a core of about 380 by 45 um, with S2 between the S3 cells. They stand
-* until the drawn core's extraction replaces them.
-CW1P s1p vss 30f
-CW1N s1n vss 30f
-CW2P s2p vss 50f
-CW2N s2n vss 50f
-CW3P outp vss 45f
-CW3N outn vss 45f
-CWCN vcn vss 40f
-CWCP vcp vss 40f
-CWNB nbias vss 40f
 .ends vga_core

@@ -1,0 +1,617 @@
+#!/usr/bin/env python3
+# vga_core layout
+
+import os
+import sys
+from pathlib import Path
+
+import gdstk
+
+KIT_PYTHON = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KIT_PYTHON, KIT_PYTHON + "/pycell4klayout-api/source/python"]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# device sizes as in cells/vga_core.spice: kind, total width, length, fingers (um)
+SIZES = {
+    "pair": ("nmos", 22, 0.35, 4),
+    "tail": ("nmos", 110, 1, 10),
+    "follower": ("nmos", 48, 0.26, 8),
+    "load": ("pmos", 24, 0.5, 4),
+    "switch": ("pmos", 10, 0.13, 2),
+    "os_load": ("pmos", 28.8, 0.5, 6),
+    "os_trim": ("pmos", 19.2, 0.5, 4),
+    "servo_pair": ("nmos", 8, 2, 2),
+    "servo_mirror": ("pmos", 8, 2, 2),
+    "servo_tail": ("nmos", 4, 1, 1),
+    "servo_enable": ("nmos", 1, 0.13, 1),
+    "servo_hold": ("pmos", 0.5, 0.13, 1),
+    "feedback_pair": ("nmos", 17, 0.5, 2),
+    "feedback_tail": ("nmos", 33, 1, 3),
+    "feedback_source": ("pmos", 33, 1, 4),
+    "inverter_p": ("pmos", 4, 0.13, 1),
+    "inverter_n": ("nmos", 2, 0.13, 1),
+    "clamp": ("nmos", 1, 0.13, 1),
+}
+RESISTORS = {"degeneration": (2, 2.84), "load": (1, 54.2), "divider": (1, 8.9)}
+CAPACITORS = {"degeneration": (20, 20), "neutralisation": (4, 4), "servo": (26, 26)}
+
+ACTIV, POLY, CONT, M1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
+M2, M3, M4, M5, TM1 = (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+METALS = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
+TOPVIA = (125, 0)
+LABEL = 25
+
+GAP = 0.6
+PITCH = 0.7
+TRACK_PITCH = 0.8
+GRID = 0.005
+
+KIT = pya.Layout()
+KIT.dbu = 0.001
+DEVICES = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL))
+
+
+def device(name, **params):
+    """One kit PCell, drawn by KLayout and copied into a gdstk cell."""
+    key = (name, tuple(sorted(params.items())))
+    if key in DEVICES:
+        return DEVICES[key]
+    source = KIT.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    target = gdstk.Cell(f"{name}_{len(DEVICES)}")
+    boxes = {}
+    for index in KIT.layer_indexes():
+        info = KIT.get_info(index)
+        shapes = source.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape, trans = shapes.shape(), shapes.trans()
+            if shape.is_text():
+                text = shape.text.transformed(trans)
+                target.add(gdstk.Label(text.string, (text.x * KIT.dbu, text.y * KIT.dbu), layer=info.layer, texttype=info.datatype))
+            elif shape.is_box() or shape.is_polygon() or shape.is_path():
+                polygon = shape.polygon.transformed(trans)
+                points = [(p.x * KIT.dbu, p.y * KIT.dbu) for p in polygon.each_point_hull()]
+                target.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+                if shape.is_box():
+                    box = shape.box.transformed(trans)
+                    boxes.setdefault((info.layer, info.datatype), set()).add(
+                        (box.left * KIT.dbu, box.bottom * KIT.dbu, box.right * KIT.dbu, box.top * KIT.dbu))
+            shapes.next()
+    DEVICES[key] = (target, boxes)
+    return DEVICES[key]
+
+
+def transistor(kind, length, finger, ng):
+    """A MOS PCell with its strips (M1 over source and drain) and its gate fingers."""
+    cell, boxes = device(kind, w=f"{snap(finger * ng):.3f}u", l=f"{length}u", ng=ng)
+    height = max(box[3] for box in boxes[ACTIV])
+    width = max(box[2] for box in boxes[ACTIV])
+    strips = sorted({box[:3:2] for box in boxes[M1] if box[1] <= 0 and box[3] >= height - 1e-6})
+    fingers = sorted({box[:3:2] for box in boxes[POLY]})
+    return cell, width, height, strips, fingers
+
+
+# vias and stacks
+
+def via(cell, level, x, y, wide=0.4, lower=None):
+    """One cut from Metal<level> to Metal<level+1>, with square pads or a given lower pad."""
+    rect(cell, VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    width, height = lower or (wide, wide)
+    rect(cell, METALS[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    rect(cell, METALS[level + 1], x - wide / 2, y - wide / 2, x + wide / 2, y + wide / 2)
+
+
+def stack(cell, bottom, top, x, y):
+    for level in range(bottom, top):
+        via(cell, level, x, y)
+
+
+def topvia(cell, x, y):
+    rect(cell, TOPVIA, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect(cell, M5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    rect(cell, TM1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
+def hline(cell, layer, y, x0, x1, width=0.3):
+    rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(cell, layer, x, y0, y1, width=0.3):
+    rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+class Nets:
+    """Horizontal Metal2 lines, each spanning the points that reach it."""
+
+    def __init__(self):
+        self.lines = {}
+        self.reach = {}
+
+    def line(self, net, y, via=True):
+        self.lines[net] = (y, via)
+        self.reach.setdefault(net, [])
+
+    def touch(self, net, x):
+        self.reach[net].append(x)
+
+    def draw(self, cell, extend=()):
+        for net, (y, via) in self.lines.items():
+            points = self.reach[net] + [x for name, x in extend if name == net]
+            if via and points:
+                hline(cell, M2, y, min(points) - 0.25, max(points) + 0.25)
+
+
+def mos_row(cell, nets, x, bottom, pieces, ties=None):
+    """Place MOS pieces left to right from x, and wire their strips and gates to their lines.
+
+    Each piece is (size, fingers, gate, strip nets). A gate strap sits on the side of its
+    line, with its contact in the gap to the left of the piece.
+    """
+    placed = []
+    for size, ng, gate, strip_nets, *options in pieces:
+        kind, width, length, fingers = SIZES[size]
+        finger = width / fingers
+        x += GAP
+        device_cell, span, height, strips, polys = transistor(kind, length, finger, ng)
+        cell.add(gdstk.Reference(device_cell, (snap(x), snap(bottom))))
+        top = bottom + height
+        lines = dict(nets.lines, **(options[0] if options else {}))
+
+        # strips to their lines
+        for (left, right), net in zip(strips, strip_nets):
+            y, through = lines[net]
+            centre = x + (left + right) / 2
+            edge = top if y > top else bottom
+            rect(cell, M1, x + left, edge, x + right, y)
+            if through:
+                via(cell, 1, centre, y, wide=0.3, lower=(0.21, 0.29))
+                nets.touch(net, centre)
+
+        # gate strap, contact and riser
+        y, through = lines[gate]
+        contact = x - GAP / 2
+        sign = 1 if y > top else -1
+        middle = top + 0.32 if sign > 0 else bottom - 0.32
+        rect(cell, POLY, contact - 0.15, middle - 0.18, x + polys[-1][1], middle + 0.18)
+        rect(cell, CONT, contact - 0.08, middle - 0.08, contact + 0.08, middle + 0.08)
+        rect(cell, M1, contact - 0.13, middle - 0.13 * sign, contact + 0.13, y)
+        if through:
+            via(cell, 1, contact, y, wide=0.3, lower=(0.26, 0.29))
+            nets.touch(gate, contact)
+        placed.append((x, span, strips))
+        x += span
+    return x, placed
+
+
+def dummy(size):
+    """A one-finger piece with its gate and strips on the row's bulk."""
+    return (size, 1, "bulk", ["bulk", "bulk"])
+
+
+def interleave(first, second, count):
+    """ABBA order for two matched devices of count pieces each."""
+    order = []
+    for n in range(count):
+        order += [first, second] if n % 2 == 0 else [second, first]
+    return order
+
+
+def split(fingers):
+    return [2] * (fingers // 2) + [1] * (fingers % 2)
+
+
+# unit cell and first-stage half
+
+WIDTH = 47.5
+SLOTS = ["nbias", "vcn", "vcp", "enb", "in_p", "in_n", "out_p", "out_n",
+         "thru1_p", "thru1_n", "thru2_p", "thru2_n", "cm", "trim_rcv"]
+
+
+def track(slot):
+    return 47.0 + 0.62 * SLOTS.index(slot)
+
+
+def ptap(cell, x, y, width, length):
+    tap = device("ptap1", w=f"{snap(width):.3f}u", l=f"{snap(length):.3f}u")[0]
+    cell.add(gdstk.Reference(tap, (snap(x), snap(y))))
+
+
+def ntap(cell, x0, x1, y):
+    tap = device("ntap1", w="1u", l=f"{snap(x1 - x0):.3f}u")[0]
+    cell.add(gdstk.Reference(tap, (snap(x1), snap(y)), rotation=1.5707963267948966))
+
+
+def riser(cell, nets, x, points, slot=None):
+    """A Metal3 column at x joining Metal2 lines, and a Metal4 track if given."""
+    ys = [nets.lines[net][0] for net in points]
+    for net, y in zip(points, ys):
+        via(cell, 2, x, y)
+        nets.touch(net, x)
+    if slot:
+        ys.append(track(slot))
+        via(cell, 3, x, track(slot))
+    vline(cell, M3, x, min(ys) - 0.2, max(ys) + 0.2)
+
+
+def stage_cell(name, first_stage=False):
+    cell = gdstk.Cell(name)
+    nets = Nets()
+    right = WIDTH
+
+    # rails and ties
+    rect(cell, M1, 0, 0, right, 1.4)
+    ptap(cell, 1.2, 0.4, right - 6.4, 0.6)
+    rect(cell, M1, 0, 0, 0.6, 36.6)
+    rect(cell, M1, right - 0.6, 0, right, 36.6)
+    rect(cell, M1, 0, 37.2, right, 38.8)
+    ntap(cell, 1.2, right - 5.2, 37.5)
+    rect(cell, NWELL, 0.9, 37.0, right - 4.9, 46.4)
+
+    # load resistors at the right edge, from the outputs up to the switches
+    load_width, load_length = RESISTORS["load"]
+    load = device("rppd", w=f"{load_width}u", l=f"{load_length}u", b=0)[0]
+    heads = {}
+    for side, x, low in (("p", right - 4.4, 1.9), ("n", right - 2.2, 2.6)):
+        cell.add(gdstk.Reference(load, (x, low + 0.28)))
+        heads[side] = (x + load_width / 2, low, snap(low + load_length + 0.56))
+        for y in heads[side][1:]:
+            via(cell, 1, heads[side][0], y, wide=0.3)
+
+    nets.line("vss.rail", 0.7, via=False)
+    nets.line("vdd.rail", 38.0, via=False)
+    for net, y in [("outp.0", 1.9), ("outn.0", 2.6),
+                   ("nbias", 14.5), ("sp.1", 15.2), ("sn.1", 15.9), ("sp.2", 16.6), ("sn.2", 17.3),
+                   ("inp", 25.1), ("inn", 25.8), ("outp.1", 26.5), ("outn.1", 27.2),
+                   ("outp.2", 27.9), ("outn.2", 28.6), ("vcn", 29.3),
+                   ("vcp", 46.6), ("enb", 47.3), ("trim_rcv", 48.0), ("outp.3", 48.7), ("outn.3", 49.4),
+                   ("rlp", heads["p"][2]), ("rln", heads["n"][2])]:
+        nets.line(net, y)
+    nets.touch("outp.0", heads["p"][0])
+    nets.touch("outn.0", heads["n"][0])
+    nets.touch("rlp", heads["p"][0])
+    nets.touch("rln", heads["n"][0])
+
+    # split tails
+    tail_fingers = SIZES["tail"][3]
+    tails = {"sp": ("tail", 2, "nbias", ["vss.rail", "sp.1", "vss.rail"]),
+             "sn": ("tail", 2, "nbias", ["vss.rail", "sn.1", "vss.rail"])}
+    bulk = {"bulk": (0.7, False)}
+    row = [dummy("tail") + (bulk,)] + [tails[n] for n in interleave("sp", "sn", tail_fingers // 2)]
+    row += [dummy("tail") + (bulk,)]
+    end, _ = mos_row(cell, nets, 1.0, 2.4, row)
+    print(f"layout: {name} tail row ends at {end:.2f}")
+
+    # input pair
+    pair_fingers = SIZES["pair"][3]
+    pair = {"a": ("pair", 2, "inp", ["sp.2", "outn.1", "sp.2"]),
+            "b": ("pair", 2, "inn", ["sn.2", "outp.1", "sn.2"])}
+    bulk = {"bulk": (17.6, False)}
+    row = [dummy("pair") + (bulk,)] + [pair[n] for n in interleave("a", "b", pair_fingers // 2)]
+    row += [dummy("pair") + (bulk,)]
+    end, placed = mos_row(cell, nets, 2.6, 18.5, row)
+    tie_row(cell, placed, end, 18.5, 24.0, 17.6, right)
+
+    # NMOS follower loads
+    follower_fingers = SIZES["follower"][3]
+    follower = {"p": ("follower", 2, "vcn", ["outp.2", "vdd.rail", "outp.2"]),
+                "n": ("follower", 2, "vcn", ["outn.2", "vdd.rail", "outn.2"])}
+    bulk = {"bulk": (29.6, False)}
+    row = [dummy("follower") + (bulk,)] + [follower[n] for n in interleave("p", "n", follower_fingers // 2)]
+    row += [dummy("follower") + (bulk,)]
+    end, placed = mos_row(cell, nets, 2.6, 30.4, row)
+    tie_row(cell, placed, end, 30.4, 36.4, 29.6, right)
+
+    # PMOS loads and the R_L switches
+    if first_stage:
+        loads = [("os_load", 3, "vcp", ["vdd.rail", "outp.3", "vdd.rail", "outp.3"]),
+                 ("os_trim", 2, "trim_rcv", ["vdd.rail", "outp.3", "vdd.rail"]),
+                 ("os_trim", 2, "trim_rcv", ["vdd.rail", "outn.3", "vdd.rail"]),
+                 ("os_load", 3, "vcp", ["vdd.rail", "outn.3", "vdd.rail", "outn.3"])]
+    else:
+        load_pieces = {"p": ("load", 2, "vcp", ["vdd.rail", "outp.3", "vdd.rail"]),
+                       "n": ("load", 2, "vcp", ["vdd.rail", "outn.3", "vdd.rail"])}
+        loads = [load_pieces[n] for n in interleave("p", "n", SIZES["load"][3] // 2)]
+    bulk = {"bulk": (38.0, False)}
+    row = [dummy("switch") + (bulk,), ("switch", 2, "enb", ["vdd.rail", "rlp", "vdd.rail"])] + loads
+    row += [("switch", 2, "enb", ["vdd.rail", "rln", "vdd.rail"]), dummy("switch") + (bulk,)]
+    end, _ = mos_row(cell, nets, 1.2, 39.6, row)
+    rect(cell, PSD, 1.2 + GAP - 0.18, 39.3, end + 0.18, 39.6 + SIZES["load"][1] / SIZES["load"][3] + 0.3)
+
+    # degeneration resistor between the sp and sn columns
+    x_sn, x_sp = 21.3, 24.7
+    degeneration_width, degeneration_length = RESISTORS["degeneration"]
+    degeneration = device("rppd", w=f"{degeneration_width}u", l=f"{degeneration_length}u", b=0)[0]
+    cell.add(gdstk.Reference(degeneration, (x_sn + 0.28, 21.0), rotation=-1.5707963267948966))
+    for x in (x_sn, x_sp):
+        via(cell, 1, x, 20.0)
+        via(cell, 2, x, 20.0)
+    riser(cell, nets, x_sn, ["sn.1", "sn.2"])
+    riser(cell, nets, x_sp, ["sp.1", "sp.2"])
+    vline(cell, M3, x_sn, 15.7, 20.2)
+    vline(cell, M3, x_sp, 15.0, 20.2)
+
+    # degeneration capacitor, top plate on sp
+    width, length = CAPACITORS["degeneration"]
+    cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (1.0, 1.5)))
+    stack(cell, 2, 5, x_sn, 15.9)
+    stack(cell, 2, 5, x_sp, 15.2)
+    topvia(cell, x_sp, 15.2)
+    rect(cell, TM1, 1.0 + width - 1.0, 15.2 - 0.82, x_sp, 15.2 + 0.82)
+
+    # output divider, tap on cm
+    divider_width, divider_length = RESISTORS["divider"]
+    divider = device("rppd", w=f"{divider_width}u", l=f"{divider_length}u", b=0)[0]
+    x_rdp, x_rdn = 25.6, 27.8
+    for x in (x_rdp, x_rdn):
+        cell.add(gdstk.Reference(divider, (x, 18.72)))
+    rect(cell, M1, x_rdp + 0.02, 18.29, x_rdn + divider_width - 0.02, 18.59)
+    via(cell, 1, x_rdp + divider_width / 2, 27.9, wide=0.3)
+    nets.touch("outp.2", x_rdp + divider_width / 2)
+    middle = x_rdn + divider_width / 2
+    rect(cell, M1, middle - 0.15, 27.75, middle + 0.15, 28.75)
+    via(cell, 1, middle, 28.6, wide=0.3)
+    nets.touch("outn.2", middle)
+
+    # neutralisation capacitors, top plates on the outputs
+    width, length = CAPACITORS["neutralisation"]
+    neutralisation = device("cmim", w=f"{width}u", l=f"{length}u")[0]
+    for x, bottom, top in ((29.4, "inp", "outp.1"), (37.6, "inn", "outn.1")):
+        cell.add(gdstk.Reference(neutralisation, (x, 23.5)))
+        x_bottom, x_top = x + width + 0.3, x + width + 1.6
+        stack(cell, 2, 5, x_bottom, nets.lines[bottom][0])
+        stack(cell, 2, 5, x_top, nets.lines[top][0])
+        nets.touch(bottom, x_bottom)
+        nets.touch(top, x_top)
+        topvia(cell, x_top, nets.lines[top][0])
+        rect(cell, TM1, x + 1.0, nets.lines[top][0] - 0.82, x_top, nets.lines[top][0] + 0.82)
+
+    # columns to the tracks
+    riser(cell, nets, 19.7, ["vcn"], "vcn")
+    riser(cell, nets, 20.5, ["nbias"], "nbias")
+    riser(cell, nets, 33.7, ["inp"], "in_p")
+    riser(cell, nets, 36.0, ["vcp"], "vcp")
+    riser(cell, nets, 36.8, ["enb"], "enb")
+    riser(cell, nets, 41.9, ["inn"], "in_n")
+    riser(cell, nets, 42.5, ["outp.0", "outp.1", "outp.2", "outp.3"], "out_p")
+    riser(cell, nets, 43.2, ["outn.0", "outn.1", "outn.2", "outn.3"], "out_n")
+    slots = SLOTS[:8]
+    if first_stage:
+        riser(cell, nets, 37.6, ["trim_rcv"], "trim_rcv")
+        via(cell, 1, 27.2, 18.44)
+        via(cell, 2, 27.2, 18.44)
+        via(cell, 3, 27.2, track("cm"))
+        vline(cell, M3, 27.2, 18.24, track("cm") + 0.2)
+        slots += ["cm", "trim_rcv"]
+    else:
+        del nets.lines["trim_rcv"]
+    for slot in slots:
+        hline(cell, M4, track(slot), 0, right)
+    nets.draw(cell)
+    return cell
+
+
+def tie_row(cell, placed, end, bottom, top, bar, right):
+    """Ptap islands at both ends of an NMOS row, joined to its dummies and to the edge straps."""
+    first_x, _, first_strips = placed[0]
+    last_x, _, last_strips = placed[-1]
+    ptap(cell, 1.2, bottom, 1.0, top - bottom)
+    ptap(cell, end + GAP, bottom, 1.0, top - bottom)
+    rect(cell, M1, 0, bar - 0.15, first_x + first_strips[-1][1], bar + 0.15)
+    rect(cell, M1, last_x - GAP / 2 - 0.13, bar - 0.15, right, bar + 0.15)
+    for x in (1.2, end + GAP):
+        rect(cell, M1, x + 0.08, bar, x + 0.92, top - 0.2)
+
+
+def servo_cell(name):
+    """The first stage's own devices: feedback pair, common-mode servo and enable inverter."""
+    cell = gdstk.Cell(name)
+    nets = Nets()
+    right = SERVO_WIDTH
+
+    # rails
+    rect(cell, M1, 0, 0, right, 1.4)
+    ptap(cell, 1.2, 0.4, right - 2.4, 0.6)
+    rect(cell, M1, 0, 37.2, right, 38.8)
+    ntap(cell, 1.2, right - 1.2, 37.5)
+    rect(cell, NWELL, 0.9, 37.0, right - 0.9, 49.0)
+
+    nets.line("vss.rail", 0.7, via=False)
+    nets.line("vdd.rail", 38.0, via=False)
+    for net, y in [("nbias", 14.5), ("en", 15.2), ("enb", 15.9), ("fbp", 16.6), ("fbn", 17.3),
+                   ("cm", 18.0), ("vcm", 18.7), ("tse", 19.4), ("ts", 20.1), ("sf", 20.8),
+                   ("sd.1", 21.5), ("trim.1", 22.2), ("outp.1", 22.9), ("outn.1", 23.6),
+                   ("pbias", 48.6), ("sd.2", 49.3), ("en.2", 50.0), ("outp.2", 50.7), ("outn.2", 51.4),
+                   ("trim.2", 52.1), ("enb.2", 52.8)]:
+        nets.line(net, y)
+
+    # NMOS row: feedback tail and pair, servo pair and tail, inverter, clamps
+    bulk = {"bulk": (0.7, False)}
+    feedback_tail = SIZES["feedback_tail"][3]
+    feedback = {"p": ("feedback_pair", 1, "fbp", ["sf", "outp.1"]),
+                "n": ("feedback_pair", 1, "fbn", ["sf", "outn.1"])}
+    servo = {"sd": ("servo_pair", 1, "cm", ["ts", "sd.1"]),
+             "trim": ("servo_pair", 1, "vcm", ["ts", "trim.1"])}
+    row = [dummy("feedback_tail") + (bulk,),
+           ("feedback_tail", feedback_tail, "nbias", (["vss.rail", "sf"] * feedback_tail)[:feedback_tail + 1])]
+    row += [feedback[n] for n in interleave("p", "n", SIZES["feedback_pair"][3])]
+    row += [servo[n] for n in interleave("sd", "trim", SIZES["servo_pair"][3])]
+    row += [("servo_tail", 1, "nbias", ["tse", "ts"]), ("servo_enable", 1, "en", ["vss.rail", "tse"]),
+            ("inverter_n", 1, "en", ["vss.rail", "enb"]),
+            ("clamp", 1, "enb", ["vss.rail", "outp.1"]), ("clamp", 1, "enb", ["vss.rail", "outn.1"]),
+            dummy("clamp") + (bulk,)]
+    end, _ = mos_row(cell, nets, 1.0, 2.4, row)
+    print(f"layout: {name} NMOS row ends at {end:.2f}")
+
+    # PMOS row: feedback sources, servo mirror, trim hold and inverter
+    bulk = {"bulk": (38.0, False)}
+    sources = {"p": ("feedback_source", 2, "pbias", ["vdd.rail", "outp.2", "vdd.rail"]),
+               "n": ("feedback_source", 2, "pbias", ["vdd.rail", "outn.2", "vdd.rail"])}
+    mirror = {"sd": ("servo_mirror", 1, "sd.2", ["vdd.rail", "sd.2"]),
+              "trim": ("servo_mirror", 1, "sd.2", ["vdd.rail", "trim.2"])}
+    row = [dummy("feedback_source") + (bulk,)]
+    row += [sources[n] for n in interleave("p", "n", SIZES["feedback_source"][3] // 2)]
+    row += [mirror[n] for n in interleave("sd", "trim", SIZES["servo_mirror"][3])]
+    row += [("servo_hold", 1, "en.2", ["vdd.rail", "trim.2"]), ("inverter_p", 1, "en.2", ["vdd.rail", "enb.2"]),
+            dummy("inverter_p") + (bulk,)]
+    end, _ = mos_row(cell, nets, 1.2, 39.6, row)
+    kind, width, length, fingers = SIZES["feedback_source"]
+    rect(cell, PSD, 1.2 + GAP - 0.18, 39.3, end + 0.18, 39.6 + width / fingers + 0.3)
+    print(f"layout: {name} PMOS row ends at {end:.2f}")
+
+    # servo capacitor, top plate on trim, bottom plate on vdd
+    width, length = CAPACITORS["servo"]
+    cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (1.5, 1.5)))
+    rect(cell, M5, 9.7, 1.5 + length, 10.3, 38.3)
+    stack(cell, 1, 5, 10.0, 38.0)
+    x_trim = 1.5 + width + 1.4
+    stack(cell, 2, 5, x_trim, 22.2)
+    topvia(cell, x_trim, 22.2)
+    rect(cell, TM1, 1.5 + width - 1.0, 22.2 - 0.82, x_trim, 22.2 + 0.82)
+
+    # columns between the rows and to the tracks
+    riser(cell, nets, x_trim, ["trim.1", "trim.2"])
+    riser(cell, nets, x_trim + 1.0, ["sd.1", "sd.2"])
+    riser(cell, nets, x_trim + 2.0, ["en", "en.2"])
+    riser(cell, nets, x_trim + 3.0, ["enb", "enb.2"], "enb")
+    riser(cell, nets, x_trim + 4.0, ["outp.1", "outp.2"], "out_p")
+    riser(cell, nets, x_trim + 5.0, ["outn.1", "outn.2"], "out_n")
+    riser(cell, nets, x_trim + 6.0, ["nbias"], "nbias")
+    riser(cell, nets, x_trim + 7.0, ["cm"], "cm")
+    for slot in ("nbias", "vcn", "vcp", "enb", "out_p", "out_n", "cm"):
+        hline(cell, M4, track(slot), 0, right)
+    nets.draw(cell, extend=[(net, 0.5) for net in PORT_LINES])
+    return cell, nets
+
+
+SERVO_WIDTH = 40.0
+PORT_LINES = ("fbp", "fbn", "vcm", "pbias", "en", "trim.1")
+CHANNEL_START = 2.4
+CHANNEL_MIDDLE = 5.6
+CHANNEL_END = 4.8
+
+
+def core():
+    """S1, then S3A and S3B, S2A and S2B, and S3C and S3D, with channels for the stage jumpers."""
+    unit = stage_cell("vga_cell")
+    half = stage_cell("vga_cell_os_half", first_stage=True)
+    servo, servo_nets = servo_cell("vga_cell_os_servo")
+    first = gdstk.Cell("vga_cell_os")
+    first.add(gdstk.Reference(half, (0, 0)), gdstk.Reference(half, (WIDTH, 0)),
+              gdstk.Reference(servo, (2 * WIDTH, 0)))
+    top = gdstk.Cell("vga_core")
+    top.add(gdstk.Reference(first, (0, 0)))
+
+    # stage placement
+    x = 2 * WIDTH + SERVO_WIDTH
+    start = x
+    x += CHANNEL_START
+    places = {}
+    for name in ("S3A", "S3B", "gap", "S2A", "S2B", "gap2", "S3C", "S3D"):
+        if name == "gap":
+            places["middle"] = x
+            x += CHANNEL_MIDDLE
+            continue
+        if name == "gap2":
+            places["end"] = x
+            x += CHANNEL_END
+            continue
+        places[name] = x
+        top.add(gdstk.Reference(unit, (x, 0)))
+        x += WIDTH
+    right = x
+
+    # rails and shared tracks through the channels
+    for x0, x1 in ((start, places["S3A"]), (places["middle"], places["S2A"]), (places["end"], places["S3C"])):
+        rect(top, M1, x0, 0, x1, 1.4)
+        rect(top, M1, x0, 37.2, x1, 38.8)
+        for slot in ("nbias", "vcn", "vcp", "enb"):
+            hline(top, M4, track(slot), x0, x1)
+
+    def jumper(x, low, high):
+        via(top, 3, x, track(low))
+        via(top, 3, x, track(high))
+        vline(top, M3, x, min(track(low), track(high)) - 0.2, max(track(low), track(high)) + 0.2)
+
+    # S1 outputs up to the first through tracks
+    for n, side in enumerate("pn"):
+        x = start + 0.8 * (n + 1)
+        jumper(x, f"out_{side}", f"thru1_{side}")
+        hline(top, M4, track(f"out_{side}"), start, x + 0.2)
+        hline(top, M4, track(f"thru1_{side}"), x - 0.2, places["middle"] + 4.0 + 0.8 * n + 0.2)
+
+    # S2 between the S3 pairs: outputs to thru2, S2 outputs to the S3 inputs, S1 to the S2 inputs
+    middle = places["middle"]
+    for n, side in enumerate("pn"):
+        x_out, x_s2, x_s1 = middle + 0.8 + 0.8 * n, middle + 2.4 + 0.8 * n, middle + 4.0 + 0.8 * n
+        jumper(x_out, f"out_{side}", f"thru2_{side}")
+        jumper(x_s2, f"in_{side}", f"out_{side}")
+        jumper(x_s1, f"in_{side}", f"thru1_{side}")
+        hline(top, M4, track(f"out_{side}"), middle, x_out + 0.2)
+        hline(top, M4, track(f"out_{side}"), x_s2 - 0.2, places["S2A"])
+        hline(top, M4, track(f"in_{side}"), middle, x_s2 + 0.2)
+        hline(top, M4, track(f"in_{side}"), x_s1 - 0.2, places["S2A"])
+        hline(top, M4, track(f"thru2_{side}"), x_out - 0.2, places["end"] + 2.4 + 0.8 * n + 0.2)
+
+    # S2 outputs to S3C and S3D, their outputs back to thru2, and the S2 output clamps
+    end = places["end"]
+    nets = Nets()
+    nets.line("vss.rail", 0.7, via=False)
+    nets.line("enb", 4.3)
+    nets.line("s2p", 5.0)
+    nets.line("s2n", 5.7)
+    row = [("clamp", 1, "enb", ["vss.rail", "s2p"]), ("clamp", 1, "enb", ["vss.rail", "s2n"])]
+    mos_row(top, nets, end + 0.1, 2.4, row)
+    for n, side in enumerate("pn"):
+        x_s2, x_out = end + 0.8 + 0.8 * n, end + 2.4 + 0.8 * n
+        jumper(x_s2, f"in_{side}", f"out_{side}")
+        jumper(x_out, f"out_{side}", f"thru2_{side}")
+        hline(top, M4, track(f"out_{side}"), end, x_s2 + 0.2)
+        hline(top, M4, track(f"out_{side}"), x_out - 0.2, places["S3C"])
+        hline(top, M4, track(f"in_{side}"), x_s2 - 0.2, places["S3C"])
+        riser(top, nets, x_s2, [f"s2{side}"])
+        vline(top, M3, x_s2, nets.lines[f"s2{side}"][0], track(f"out_{side}"))
+    riser(top, nets, end + 4.2, ["enb"], "enb")
+    nets.draw(top)
+
+    # port labels
+    label(top, M1, "vss", 10, 0.7)
+    label(top, M1, "vdd", 10, 38.0)
+    for port, slot in (("inp", "in_p"), ("inn", "in_n"), ("trim_rcv", "trim_rcv"),
+                       ("vcn", "vcn"), ("vcp", "vcp"), ("nbias", "nbias")):
+        label(top, M4, port, 10, track(slot))
+    centre = (places["S2A"] + places["S2B"] + WIDTH) / 2
+    label(top, M4, "outp", centre, track("thru2_p"))
+    label(top, M4, "outn", centre, track("thru2_n"))
+    for port in PORT_LINES:
+        label(top, M2, port.split(".")[0], 2 * WIDTH + 0.5, servo_nets.lines[port][0])
+    print(f"layout: vga_core is {right:.1f} x {track('trim_rcv') + 2.7:.1f} um")
+    return top
+
+
+def main():
+    top = core()
+    library = gdstk.Library("vga_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/vga_core.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    print(f"layout: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
