@@ -217,13 +217,18 @@ def split(fingers):
 
 # unit cell and first-stage half
 
-WIDTH = 47.5
-SLOTS = ["nbias", "vcn", "vcp", "enb", "in_p", "in_n", "out_p", "out_n",
-         "thru1_p", "thru1_n", "thru2_p", "thru2_n", "cm", "trim_rcv"]
+WIDTH = 47.0
+FOLLOWER_ROW = 31.9
+VDD_RAIL = 39.5
+PMOS_ROW = 41.1
+# Signal tracks alternate with static ones, so that no stage sees its own output or the other
+# side of its signal on the next track.
+SLOTS = ["in_p", "nbias", "in_n", "vcn", "out_p", "vcp", "out_n", "enb",
+         "thru1_p", "cm", "thru1_n", "trim_rcv", "thru2_p", "spare", "thru2_n"]
 
 
 def track(slot):
-    return 47.0 + 0.62 * SLOTS.index(slot)
+    return 33.0 + 1.6 * SLOTS.index(slot)
 
 
 def ptap(cell, x, y, width, length):
@@ -245,7 +250,7 @@ def riser(cell, nets, x, points, slot=None):
     if slot:
         ys.append(track(slot))
         via(cell, 3, x, track(slot))
-    vline(cell, M3, x, min(ys) - 0.2, max(ys) + 0.2)
+    vline(cell, M3, x, min(ys) - 0.2, max(ys) + 0.2, width=0.4)
 
 
 def stage_cell(name, first_stage=False):
@@ -255,30 +260,30 @@ def stage_cell(name, first_stage=False):
 
     # rails and ties
     rect(cell, M1, 0, 0, right, 1.4)
-    ptap(cell, 1.2, 0.4, right - 6.4, 0.6)
-    rect(cell, M1, 0, 0, 0.6, 36.6)
-    rect(cell, M1, right - 0.6, 0, right, 36.6)
-    rect(cell, M1, 0, 37.2, right, 38.8)
-    ntap(cell, 1.2, right - 5.2, 37.5)
-    rect(cell, NWELL, 0.9, 37.0, right - 4.9, 46.4)
+    ptap(cell, 5.0, 0.4, right - 6.2, 0.6)
+    rect(cell, M1, 0, 0, 0.6, VDD_RAIL - 1.4)
+    rect(cell, M1, right - 0.6, 0, right, VDD_RAIL - 1.4)
+    rect(cell, M1, 0, VDD_RAIL - 0.8, right, VDD_RAIL + 0.8)
+    ntap(cell, 5.2, right - 1.2, VDD_RAIL - 0.5)
+    rect(cell, NWELL, 4.9, VDD_RAIL - 1.0, right - 0.9, PMOS_ROW + 6.8)
 
-    # load resistors at the right edge, from the outputs up to the switches
+    # load resistors at the left edge, from the outputs up to the switches
     load_width, load_length = RESISTORS["load"]
     load = device("rppd", w=f"{load_width}u", l=f"{load_length}u", b=0)[0]
     heads = {}
-    for side, x, low in (("p", right - 4.4, 1.9), ("n", right - 2.2, 2.6)):
+    for side, x, low in (("n", 1.2, 2.6), ("p", 3.4, 1.9)):
         cell.add(gdstk.Reference(load, (x, low + 0.28)))
         heads[side] = (x + load_width / 2, low, snap(low + load_length + 0.56))
         for y in heads[side][1:]:
             via(cell, 1, heads[side][0], y, wide=0.3)
 
     nets.line("vss.rail", 0.7, via=False)
-    nets.line("vdd.rail", 38.0, via=False)
+    nets.line("vdd.rail", VDD_RAIL, via=False)
     for net, y in [("outp.0", 1.9), ("outn.0", 2.6),
                    ("nbias", 14.5), ("sp.1", 15.2), ("sn.1", 15.9), ("sp.2", 16.6), ("sn.2", 17.3),
-                   ("inp", 25.1), ("inn", 25.8), ("outp.1", 26.5), ("outn.1", 27.2),
-                   ("outp.2", 27.9), ("outn.2", 28.6), ("vcn", 29.3),
-                   ("vcp", 46.6), ("enb", 47.3), ("trim_rcv", 48.0), ("outp.3", 48.7), ("outn.3", 49.4),
+                   ("inp", 25.1), ("inn", 26.1), ("outp.1", 27.1), ("outn.1", 28.1),
+                   ("outp.2", 29.1), ("outn.2", 30.1), ("vcn", 30.8),
+                   ("vcp", 48.1), ("enb", 48.8), ("trim_rcv", 49.5), ("outp.3", 50.2), ("outn.3", 51.4),
                    ("rlp", heads["p"][2]), ("rln", heads["n"][2])]:
         nets.line(net, y)
     nets.touch("outp.0", heads["p"][0])
@@ -293,8 +298,7 @@ def stage_cell(name, first_stage=False):
     bulk = {"bulk": (0.7, False)}
     row = [dummy("tail") + (bulk,)] + [tails[n] for n in interleave("sp", "sn", tail_fingers // 2)]
     row += [dummy("tail") + (bulk,)]
-    end, _ = mos_row(cell, nets, 1.0, 2.4, row)
-    print(f"layout: {name} tail row ends at {end:.2f}")
+    mos_row(cell, nets, 5.0, 2.4, row)
 
     # input pair
     pair_fingers = SIZES["pair"][3]
@@ -303,18 +307,18 @@ def stage_cell(name, first_stage=False):
     bulk = {"bulk": (17.6, False)}
     row = [dummy("pair") + (bulk,)] + [pair[n] for n in interleave("a", "b", pair_fingers // 2)]
     row += [dummy("pair") + (bulk,)]
-    end, placed = mos_row(cell, nets, 2.6, 18.5, row)
-    tie_row(cell, placed, end, 18.5, 24.0, 17.6, right)
+    end, placed = mos_row(cell, nets, 6.6, 18.5, row)
+    tie_row(cell, placed, 5.2, end, 18.5, 24.0, 17.6, right)
 
     # NMOS follower loads
     follower_fingers = SIZES["follower"][3]
     follower = {"p": ("follower", 2, "vcn", ["outp.2", "vdd.rail", "outp.2"]),
                 "n": ("follower", 2, "vcn", ["outn.2", "vdd.rail", "outn.2"])}
-    bulk = {"bulk": (29.6, False)}
+    bulk = {"bulk": (FOLLOWER_ROW - 0.8, False)}
     row = [dummy("follower") + (bulk,)] + [follower[n] for n in interleave("p", "n", follower_fingers // 2)]
     row += [dummy("follower") + (bulk,)]
-    end, placed = mos_row(cell, nets, 2.6, 30.4, row)
-    tie_row(cell, placed, end, 30.4, 36.4, 29.6, right)
+    end, placed = mos_row(cell, nets, 6.6, FOLLOWER_ROW, row)
+    tie_row(cell, placed, 5.2, end, FOLLOWER_ROW, FOLLOWER_ROW + 6.0, FOLLOWER_ROW - 0.8, right)
 
     # PMOS loads and the R_L switches
     if first_stage:
@@ -326,14 +330,14 @@ def stage_cell(name, first_stage=False):
         load_pieces = {"p": ("load", 2, "vcp", ["vdd.rail", "outp.3", "vdd.rail"]),
                        "n": ("load", 2, "vcp", ["vdd.rail", "outn.3", "vdd.rail"])}
         loads = [load_pieces[n] for n in interleave("p", "n", SIZES["load"][3] // 2)]
-    bulk = {"bulk": (38.0, False)}
+    bulk = {"bulk": (VDD_RAIL, False)}
     row = [dummy("switch") + (bulk,), ("switch", 2, "enb", ["vdd.rail", "rlp", "vdd.rail"])] + loads
     row += [("switch", 2, "enb", ["vdd.rail", "rln", "vdd.rail"]), dummy("switch") + (bulk,)]
-    end, _ = mos_row(cell, nets, 1.2, 39.6, row)
-    rect(cell, PSD, 1.2 + GAP - 0.18, 39.3, end + 0.18, 39.6 + SIZES["load"][1] / SIZES["load"][3] + 0.3)
+    end, _ = mos_row(cell, nets, 5.2, PMOS_ROW, row)
+    rect(cell, PSD, 5.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, PMOS_ROW + SIZES["load"][1] / SIZES["load"][3] + 0.3)
 
     # degeneration resistor between the sp and sn columns
-    x_sn, x_sp = 21.3, 24.7
+    x_sn, x_sp = 21.9, 25.3
     degeneration_width, degeneration_length = RESISTORS["degeneration"]
     degeneration = device("rppd", w=f"{degeneration_width}u", l=f"{degeneration_length}u", b=0)[0]
     cell.add(gdstk.Reference(degeneration, (x_sn + 0.28, 21.0), rotation=-1.5707963267948966))
@@ -347,30 +351,29 @@ def stage_cell(name, first_stage=False):
 
     # degeneration capacitor, top plate on sp
     width, length = CAPACITORS["degeneration"]
-    cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (1.0, 1.5)))
+    cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (x_sn - 0.3 - width, 1.5)))
     stack(cell, 2, 5, x_sn, 15.9)
     stack(cell, 2, 5, x_sp, 15.2)
     topvia(cell, x_sp, 15.2)
-    rect(cell, TM1, 1.0 + width - 1.0, 15.2 - 0.82, x_sp, 15.2 + 0.82)
+    rect(cell, TM1, x_sn - 1.3, 15.2 - 0.82, x_sp, 15.2 + 0.82)
 
     # output divider, tap on cm
     divider_width, divider_length = RESISTORS["divider"]
     divider = device("rppd", w=f"{divider_width}u", l=f"{divider_length}u", b=0)[0]
-    x_rdp, x_rdn = 25.6, 27.8
+    x_rdp, x_rdn = 26.2, 28.4
     for x in (x_rdp, x_rdn):
         cell.add(gdstk.Reference(divider, (x, 18.72)))
     rect(cell, M1, x_rdp + 0.02, 18.29, x_rdn + divider_width - 0.02, 18.59)
-    via(cell, 1, x_rdp + divider_width / 2, 27.9, wide=0.3)
-    nets.touch("outp.2", x_rdp + divider_width / 2)
-    middle = x_rdn + divider_width / 2
-    rect(cell, M1, middle - 0.15, 27.75, middle + 0.15, 28.75)
-    via(cell, 1, middle, 28.6, wide=0.3)
-    nets.touch("outn.2", middle)
+    for x, net in ((x_rdp + divider_width / 2, "outp.2"), (x_rdn + divider_width / 2, "outn.2")):
+        y = nets.lines[net][0]
+        rect(cell, M1, x - 0.15, min(y, 27.75) - 0.15, x + 0.15, max(y, 28.05) + 0.15)
+        via(cell, 1, x, y, wide=0.3)
+        nets.touch(net, x)
 
-    # neutralisation capacitors, top plates on the outputs
+    # neutralisation capacitors over the pair, top plates on the outputs
     width, length = CAPACITORS["neutralisation"]
     neutralisation = device("cmim", w=f"{width}u", l=f"{length}u")[0]
-    for x, bottom, top in ((29.4, "inp", "outp.1"), (37.6, "inn", "outn.1")):
+    for x, bottom, top in ((6.0, "inp", "outp.1"), (14.2, "inn", "outn.1")):
         cell.add(gdstk.Reference(neutralisation, (x, 23.5)))
         x_bottom, x_top = x + width + 0.3, x + width + 1.6
         stack(cell, 2, 5, x_bottom, nets.lines[bottom][0])
@@ -378,24 +381,24 @@ def stage_cell(name, first_stage=False):
         nets.touch(bottom, x_bottom)
         nets.touch(top, x_top)
         topvia(cell, x_top, nets.lines[top][0])
-        rect(cell, TM1, x + 1.0, nets.lines[top][0] - 0.82, x_top, nets.lines[top][0] + 0.82)
+        rect(cell, TM1, x + 1.0, min(nets.lines[top][0] - 0.82, 24.5), x_top, nets.lines[top][0] + 0.82)
 
     # columns to the tracks
-    riser(cell, nets, 19.7, ["vcn"], "vcn")
-    riser(cell, nets, 20.5, ["nbias"], "nbias")
-    riser(cell, nets, 33.7, ["inp"], "in_p")
+    riser(cell, nets, 2.8, ["outn.0", "outn.1", "outn.2", "outn.3"], "out_n")
+    riser(cell, nets, 5.0, ["outp.0", "outp.1", "outp.2", "outp.3"], "out_p")
+    riser(cell, nets, 10.3, ["inp"], "in_p")
+    riser(cell, nets, 18.5, ["inn"], "in_n")
+    riser(cell, nets, 30.5, ["vcn"], "vcn")
+    riser(cell, nets, 31.3, ["nbias"], "nbias")
     riser(cell, nets, 36.0, ["vcp"], "vcp")
     riser(cell, nets, 36.8, ["enb"], "enb")
-    riser(cell, nets, 41.9, ["inn"], "in_n")
-    riser(cell, nets, 42.5, ["outp.0", "outp.1", "outp.2", "outp.3"], "out_p")
-    riser(cell, nets, 43.2, ["outn.0", "outn.1", "outn.2", "outn.3"], "out_n")
-    slots = SLOTS[:8]
+    slots = ["in_p", "nbias", "in_n", "vcn", "out_p", "vcp", "out_n", "enb"]
     if first_stage:
         riser(cell, nets, 37.6, ["trim_rcv"], "trim_rcv")
-        via(cell, 1, 27.2, 18.44)
-        via(cell, 2, 27.2, 18.44)
-        via(cell, 3, 27.2, track("cm"))
-        vline(cell, M3, 27.2, 18.24, track("cm") + 0.2)
+        via(cell, 1, 27.8, 18.44)
+        via(cell, 2, 27.8, 18.44)
+        via(cell, 3, 27.8, track("cm"))
+        vline(cell, M3, 27.8, 18.24, track("cm") + 0.2)
         slots += ["cm", "trim_rcv"]
     else:
         del nets.lines["trim_rcv"]
@@ -405,15 +408,15 @@ def stage_cell(name, first_stage=False):
     return cell
 
 
-def tie_row(cell, placed, end, bottom, top, bar, right):
+def tie_row(cell, placed, island, end, bottom, top, bar, right):
     """Ptap islands at both ends of an NMOS row, joined to its dummies and to the edge straps."""
     first_x, _, first_strips = placed[0]
     last_x, _, last_strips = placed[-1]
-    ptap(cell, 1.2, bottom, 1.0, top - bottom)
+    ptap(cell, island, bottom, 1.0, top - bottom)
     ptap(cell, end + GAP, bottom, 1.0, top - bottom)
     rect(cell, M1, 0, bar - 0.15, first_x + first_strips[-1][1], bar + 0.15)
     rect(cell, M1, last_x - GAP / 2 - 0.13, bar - 0.15, right, bar + 0.15)
-    for x in (1.2, end + GAP):
+    for x in (island, end + GAP):
         rect(cell, M1, x + 0.08, bar, x + 0.92, top - 0.2)
 
 
@@ -426,17 +429,17 @@ def servo_cell(name):
     # rails
     rect(cell, M1, 0, 0, right, 1.4)
     ptap(cell, 1.2, 0.4, right - 2.4, 0.6)
-    rect(cell, M1, 0, 37.2, right, 38.8)
-    ntap(cell, 1.2, right - 1.2, 37.5)
-    rect(cell, NWELL, 0.9, 37.0, right - 0.9, 49.0)
+    rect(cell, M1, 0, VDD_RAIL - 0.8, right, VDD_RAIL + 0.8)
+    ntap(cell, 1.2, right - 1.2, VDD_RAIL - 0.5)
+    rect(cell, NWELL, 0.9, VDD_RAIL - 1.0, right - 0.9, PMOS_ROW + 9.4)
 
     nets.line("vss.rail", 0.7, via=False)
-    nets.line("vdd.rail", 38.0, via=False)
+    nets.line("vdd.rail", VDD_RAIL, via=False)
     for net, y in [("nbias", 14.5), ("en", 15.2), ("enb", 15.9), ("fbp", 16.6), ("fbn", 17.3),
                    ("cm", 18.0), ("vcm", 18.7), ("tse", 19.4), ("ts", 20.1), ("sf", 20.8),
                    ("sd.1", 21.5), ("trim.1", 22.2), ("outp.1", 22.9), ("outn.1", 23.6),
-                   ("pbias", 48.6), ("sd.2", 49.3), ("en.2", 50.0), ("outp.2", 50.7), ("outn.2", 51.4),
-                   ("trim.2", 52.1), ("enb.2", 52.8)]:
+                   ("pbias", 50.1), ("sd.2", 50.8), ("en.2", 51.5), ("outp.2", 52.2), ("outn.2", 53.4),
+                   ("trim.2", 54.1), ("enb.2", 54.8)]:
         nets.line(net, y)
 
     # NMOS row: feedback tail and pair, servo pair and tail, inverter, clamps
@@ -454,11 +457,10 @@ def servo_cell(name):
             ("inverter_n", 1, "en", ["vss.rail", "enb"]),
             ("clamp", 1, "enb", ["vss.rail", "outp.1"]), ("clamp", 1, "enb", ["vss.rail", "outn.1"]),
             dummy("clamp") + (bulk,)]
-    end, _ = mos_row(cell, nets, 1.0, 2.4, row)
-    print(f"layout: {name} NMOS row ends at {end:.2f}")
+    mos_row(cell, nets, 1.0, 2.4, row)
 
     # PMOS row: feedback sources, servo mirror, trim hold and inverter
-    bulk = {"bulk": (38.0, False)}
+    bulk = {"bulk": (VDD_RAIL, False)}
     sources = {"p": ("feedback_source", 2, "pbias", ["vdd.rail", "outp.2", "vdd.rail"]),
                "n": ("feedback_source", 2, "pbias", ["vdd.rail", "outn.2", "vdd.rail"])}
     mirror = {"sd": ("servo_mirror", 1, "sd.2", ["vdd.rail", "sd.2"]),
@@ -468,16 +470,16 @@ def servo_cell(name):
     row += [mirror[n] for n in interleave("sd", "trim", SIZES["servo_mirror"][3])]
     row += [("servo_hold", 1, "en.2", ["vdd.rail", "trim.2"]), ("inverter_p", 1, "en.2", ["vdd.rail", "enb.2"]),
             dummy("inverter_p") + (bulk,)]
-    end, _ = mos_row(cell, nets, 1.2, 39.6, row)
+    end, _ = mos_row(cell, nets, 1.2, PMOS_ROW, row)
     kind, width, length, fingers = SIZES["feedback_source"]
-    rect(cell, PSD, 1.2 + GAP - 0.18, 39.3, end + 0.18, 39.6 + width / fingers + 0.3)
-    print(f"layout: {name} PMOS row ends at {end:.2f}")
+    rect(cell, PSD, 1.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, PMOS_ROW + width / fingers + 0.3)
 
     # servo capacitor, top plate on trim, bottom plate on vdd
     width, length = CAPACITORS["servo"]
     cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (1.5, 1.5)))
-    rect(cell, M5, 9.7, 1.5 + length, 10.3, 38.3)
-    stack(cell, 1, 5, 10.0, 38.0)
+    # The stack lands between the vcp and out_p tracks.
+    rect(cell, M5, 9.7, 1.5 + length, 10.3, VDD_RAIL + 0.85)
+    stack(cell, 1, 5, 10.0, VDD_RAIL + 0.55)
     x_trim = 1.5 + width + 1.4
     stack(cell, 2, 5, x_trim, 22.2)
     topvia(cell, x_trim, 22.2)
@@ -538,7 +540,7 @@ def core():
     # rails and shared tracks through the channels
     for x0, x1 in ((start, places["S3A"]), (places["middle"], places["S2A"]), (places["end"], places["S3C"])):
         rect(top, M1, x0, 0, x1, 1.4)
-        rect(top, M1, x0, 37.2, x1, 38.8)
+        rect(top, M1, x0, VDD_RAIL - 0.8, x1, VDD_RAIL + 0.8)
         for slot in ("nbias", "vcn", "vcp", "enb"):
             hline(top, M4, track(slot), x0, x1)
 
@@ -590,7 +592,7 @@ def core():
 
     # port labels
     label(top, M1, "vss", 10, 0.7)
-    label(top, M1, "vdd", 10, 38.0)
+    label(top, M1, "vdd", 10, VDD_RAIL)
     for port, slot in (("inp", "in_p"), ("inn", "in_n"), ("trim_rcv", "trim_rcv"),
                        ("vcn", "vcn"), ("vcp", "vcp"), ("nbias", "nbias")):
         label(top, M4, port, 10, track(slot))
@@ -599,7 +601,8 @@ def core():
     label(top, M4, "outn", centre, track("thru2_n"))
     for port in PORT_LINES:
         label(top, M2, port.split(".")[0], 2 * WIDTH + 0.5, servo_nets.lines[port][0])
-    print(f"layout: vga_core is {right:.1f} x {track('trim_rcv') + 2.7:.1f} um")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"layout: vga_core is {x1 - x0:.1f} x {y1 - y0:.1f} um")
     return top
 
 
