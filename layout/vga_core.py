@@ -44,6 +44,7 @@ TOPVIA = (125, 0)
 LABEL = 25
 
 GAP = 0.6
+ALONG_X, ALONG_Y = (0.29, 0.2), (0.2, 0.29)
 PITCH = 0.7
 TRACK_PITCH = 0.8
 GRID = 0.005
@@ -108,12 +109,11 @@ def transistor(kind, length, finger, ng):
 
 # vias and stacks
 
-def via(cell, level, x, y, wide=0.4, lower=None):
-    """One cut from Metal<level> to Metal<level+1>, with square pads or a given lower pad."""
+def via(cell, level, x, y, wide=0.4, lower=None, upper=None):
+    """One cut from Metal<level> to Metal<level+1>, with square pads unless sizes are given."""
     rect(cell, VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    width, height = lower or (wide, wide)
-    rect(cell, METALS[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    rect(cell, METALS[level + 1], x - wide / 2, y - wide / 2, x + wide / 2, y + wide / 2)
+    for metal, (width, height) in ((level, lower or (wide, wide)), (level + 1, upper or (wide, wide))):
+        rect(cell, METALS[metal], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def stack(cell, bottom, top, x, y):
@@ -127,7 +127,7 @@ def topvia(cell, x, y):
     rect(cell, TM1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
-def hline(cell, layer, y, x0, x1, width=0.3):
+def hline(cell, layer, y, x0, x1, width=0.2):
     rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
 
 
@@ -179,7 +179,7 @@ def mos_row(cell, nets, x, bottom, pieces, ties=None):
             edge = top if y > top else bottom
             rect(cell, M1, x + left, edge, x + right, y)
             if through:
-                via(cell, 1, centre, y, wide=0.3, lower=(0.21, 0.29))
+                via(cell, 1, centre, y, lower=(0.21, 0.29), upper=ALONG_X)
                 nets.touch(net, centre)
 
         # gate strap, contact and riser
@@ -191,7 +191,7 @@ def mos_row(cell, nets, x, bottom, pieces, ties=None):
         rect(cell, CONT, contact - 0.08, middle - 0.08, contact + 0.08, middle + 0.08)
         rect(cell, M1, contact - 0.13, middle - 0.13 * sign, contact + 0.13, y)
         if through:
-            via(cell, 1, contact, y, wide=0.3, lower=(0.26, 0.29))
+            via(cell, 1, contact, y, lower=(0.26, 0.29), upper=ALONG_X)
             nets.touch(gate, contact)
         placed.append((x, span, strips))
         x += span
@@ -245,12 +245,12 @@ def riser(cell, nets, x, points, slot=None):
     """A Metal3 column at x joining Metal2 lines, and a Metal4 track if given."""
     ys = [nets.lines[net][0] for net in points]
     for net, y in zip(points, ys):
-        via(cell, 2, x, y)
+        via(cell, 2, x, y, lower=ALONG_X, upper=ALONG_Y)
         nets.touch(net, x)
     if slot:
         ys.append(track(slot))
-        via(cell, 3, x, track(slot))
-    vline(cell, M3, x, min(ys) - 0.2, max(ys) + 0.2, width=0.4)
+        via(cell, 3, x, track(slot), lower=ALONG_Y, upper=ALONG_X)
+    vline(cell, M3, x, min(ys) - 0.145, max(ys) + 0.145, width=0.2)
 
 
 def stage_cell(name, first_stage=False):
@@ -281,8 +281,8 @@ def stage_cell(name, first_stage=False):
     nets.line("vdd.rail", VDD_RAIL, via=False)
     for net, y in [("outp.0", 1.9), ("outn.0", 2.6),
                    ("nbias", 14.5), ("sp.1", 15.2), ("sn.1", 15.9), ("sp.2", 16.6), ("sn.2", 17.3),
-                   ("inp", 25.1), ("inn", 26.1), ("outp.1", 27.1), ("outn.1", 28.1),
-                   ("outp.2", 29.1), ("outn.2", 30.1), ("vcn", 30.8),
+                   ("inp", 25.1), ("inn", 26.1), ("outn.1", 27.1), ("outp.1", 28.1),
+                   ("outp.2", 29.1), ("outn.2", 30.1), ("vcn", 30.9),
                    ("vcp", 48.1), ("enb", 48.8), ("trim_rcv", 49.5), ("outp.3", 50.2), ("outn.3", 51.4),
                    ("rlp", heads["p"][2]), ("rln", heads["n"][2])]:
         nets.line(net, y)
@@ -545,9 +545,9 @@ def core():
             hline(top, M4, track(slot), x0, x1)
 
     def jumper(x, low, high):
-        via(top, 3, x, track(low))
-        via(top, 3, x, track(high))
-        vline(top, M3, x, min(track(low), track(high)) - 0.2, max(track(low), track(high)) + 0.2)
+        via(top, 3, x, track(low), lower=ALONG_Y, upper=ALONG_X)
+        via(top, 3, x, track(high), lower=ALONG_Y, upper=ALONG_X)
+        vline(top, M3, x, min(track(low), track(high)) - 0.145, max(track(low), track(high)) + 0.145, width=0.2)
 
     # S1 outputs up to the first through tracks
     for n, side in enumerate("pn"):
