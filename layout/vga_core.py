@@ -218,6 +218,7 @@ def split(fingers):
 # unit cell and first-stage half
 
 WIDTH = 47.0
+COLUMNS = {"out_n": 2.8, "out_p": 5.0, "in_p": 10.3, "in_n": 18.5}
 FOLLOWER_ROW = 31.9
 VDD_RAIL = 39.5
 PMOS_ROW = 41.1
@@ -384,15 +385,15 @@ def stage_cell(name, first_stage=False):
         rect(cell, TM1, x + 1.0, min(nets.lines[top][0] - 0.82, 24.5), x_top, nets.lines[top][0] + 0.82)
 
     # columns to the tracks
-    riser(cell, nets, 2.8, ["outn.0", "outn.1", "outn.2", "outn.3"], "out_n")
-    riser(cell, nets, 5.0, ["outp.0", "outp.1", "outp.2", "outp.3"], "out_p")
-    riser(cell, nets, 10.3, ["inp"], "in_p")
-    riser(cell, nets, 18.5, ["inn"], "in_n")
+    riser(cell, nets, COLUMNS["out_n"], ["outn.0", "outn.1", "outn.2", "outn.3"], "out_n")
+    riser(cell, nets, COLUMNS["out_p"], ["outp.0", "outp.1", "outp.2", "outp.3"], "out_p")
+    riser(cell, nets, COLUMNS["in_p"], ["inp"], "in_p")
+    riser(cell, nets, COLUMNS["in_n"], ["inn"], "in_n")
     riser(cell, nets, 30.5, ["vcn"], "vcn")
     riser(cell, nets, 31.3, ["nbias"], "nbias")
     riser(cell, nets, 36.0, ["vcp"], "vcp")
     riser(cell, nets, 36.8, ["enb"], "enb")
-    slots = ["in_p", "nbias", "in_n", "vcn", "out_p", "vcp", "out_n", "enb"]
+    slots = ["nbias", "vcn", "vcp", "enb"]
     if first_stage:
         riser(cell, nets, 37.6, ["trim_rcv"], "trim_rcv")
         via(cell, 1, 27.8, 18.44)
@@ -549,6 +550,19 @@ def core():
         via(top, 3, x, track(high), lower=ALONG_Y, upper=ALONG_X)
         vline(top, M3, x, min(track(low), track(high)) - 0.145, max(track(low), track(high)) + 0.145, width=0.2)
 
+    # stage tracks, each from the first column it joins to the last
+    for side in "pn":
+        inputs, outputs = f"in_{side}", f"out_{side}"
+        for slot, x0, x1 in ((inputs, COLUMNS[inputs], WIDTH + COLUMNS[inputs]),
+                             (outputs, COLUMNS[outputs], 2 * WIDTH),
+                             (inputs, places["S3A"] + COLUMNS[inputs], places["middle"]),
+                             (outputs, places["S3A"] + COLUMNS[outputs], places["middle"]),
+                             (inputs, places["S2A"], places["S2B"] + COLUMNS[inputs]),
+                             (outputs, places["S2A"], places["end"]),
+                             (inputs, places["S3C"], places["S3D"] + COLUMNS[inputs]),
+                             (outputs, places["S3C"], places["S3D"] + COLUMNS[outputs])):
+            hline(top, M4, track(slot), x0 - 0.145, x1 + 0.145)
+
     # S1 outputs up to the first through tracks
     for n, side in enumerate("pn"):
         x = start + 0.8 * (n + 1)
@@ -595,7 +609,7 @@ def core():
     label(top, M1, "vdd", 10, VDD_RAIL)
     for port, slot in (("inp", "in_p"), ("inn", "in_n"), ("trim_rcv", "trim_rcv"),
                        ("vcn", "vcn"), ("vcp", "vcp"), ("nbias", "nbias")):
-        label(top, M4, port, 10, track(slot))
+        label(top, M4, port, 20, track(slot))
     centre = (places["S2A"] + places["S2B"] + WIDTH) / 2
     label(top, M4, "outp", centre, track("thru2_p"))
     label(top, M4, "outn", centre, track("thru2_n"))
