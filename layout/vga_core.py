@@ -312,9 +312,10 @@ def stage_cell(name, first_stage=False):
     tie_row(cell, placed, 5.2, end, 18.5, 24.0, 17.6, right)
 
     # NMOS follower loads
+    # Their sources share the middle diffusion of each piece, so the outputs carry half the junction area.
     follower_fingers = SIZES["follower"][3]
-    follower = {"p": ("follower", 2, "vcn", ["outp.2", "vdd.rail", "outp.2"]),
-                "n": ("follower", 2, "vcn", ["outn.2", "vdd.rail", "outn.2"])}
+    follower = {"p": ("follower", 2, "vcn", ["vdd.rail", "outp.2", "vdd.rail"]),
+                "n": ("follower", 2, "vcn", ["vdd.rail", "outn.2", "vdd.rail"])}
     bulk = {"bulk": (FOLLOWER_ROW - 0.8, False)}
     row = [dummy("follower") + (bulk,)] + [follower[n] for n in interleave("p", "n", follower_fingers // 2)]
     row += [dummy("follower") + (bulk,)]
