@@ -45,8 +45,6 @@ LABEL = 25
 
 GAP = 0.6
 ALONG_X, ALONG_Y = (0.29, 0.2), (0.2, 0.29)
-PITCH = 0.7
-TRACK_PITCH = 0.8
 GRID = 0.005
 
 KIT = pya.Layout()
@@ -156,7 +154,7 @@ class Nets:
                 hline(cell, M2, y, min(points) - 0.25, max(points) + 0.25)
 
 
-def mos_row(cell, nets, x, bottom, pieces, ties=None):
+def mos_row(cell, nets, x, bottom, pieces):
     """Place MOS pieces left to right from x, and wire their strips and gates to their lines.
 
     Each piece is (size, fingers, gate, strip nets). A gate strap sits on the side of its
@@ -211,25 +209,57 @@ def interleave(first, second, count):
     return order
 
 
-def split(fingers):
-    return [2] * (fingers // 2) + [1] * (fingers % 2)
-
-
 # unit cell and first-stage half
 
-WIDTH = 47.0
+def finger(size):
+    kind, width, length, fingers = SIZES[size]
+    return width / fingers
+
+
+def row_width(pieces):
+    """The span that mos_row gives pieces."""
+    total = 0
+    for size, ng, *_ in pieces:
+        kind, width, length, fingers = SIZES[size]
+        total += GAP + transistor(kind, length, width / fingers, ng)[1]
+    return total
+
+
+def stacked(start, steps):
+    """Names placed upwards from start, each step above the previous one."""
+    places, y = {}, start
+    for name, step in steps:
+        y = snap(y + step)
+        places[name] = y
+    return places
+
+
+# Rows and lines stack up from the tails, so a taller device moves everything above it.
+TAIL_ROW = 2.4
+Y = stacked(TAIL_ROW + finger("tail"), [
+    ("nbias", 1.1), ("sp.1", 0.7), ("sn.1", 0.7), ("sp.2", 0.7), ("sn.2", 0.7), ("pair_bulk", 0.3),
+    ("pair_row", 0.9), ("pair_top", finger("pair")),
+    ("inp", 1.1), ("inn", 1.0), ("outn.1", 1.0), ("outp.1", 1.0), ("outp.2", 1.0), ("outn.2", 1.0),
+    ("vcn", 0.8), ("follower_bulk", 0.2), ("follower_row", 0.8), ("follower_top", finger("follower")),
+    ("vdd_rail", 1.6), ("pmos_row", 1.6),
+    ("pmos_top", max(finger(size) for size in ("load", "switch", "os_load", "os_trim"))),
+    ("vcp", 1.0), ("enb", 0.7), ("trim_rcv", 0.7), ("outp.3", 0.7), ("outn.3", 1.2)])
+VDD_RAIL, PMOS_ROW = Y["vdd_rail"], Y["pmos_row"]
+TRACK_BASE = Y["follower_row"] + 1.1
 COLUMNS = {"out_n": 2.8, "out_p": 5.0, "in_p": 10.3, "in_n": 18.5}
-FOLLOWER_ROW = 31.9
-VDD_RAIL = 39.5
-PMOS_ROW = 41.1
+TAIL_PIECES = [dummy("tail")] + [
+    {"sp": ("tail", 2, "nbias", ["vss.rail", "sp.1", "vss.rail"]),
+     "sn": ("tail", 2, "nbias", ["vss.rail", "sn.1", "vss.rail"])}[n]
+    for n in interleave("sp", "sn", SIZES["tail"][3] // 2)] + [dummy("tail")]
+WIDTH = snap(5.0 + row_width(TAIL_PIECES) + 0.85)
+
 # Signal tracks alternate with static ones, so that no stage sees its own output or the other
 # side of its signal on the next track.
 SLOTS = ["in_p", "nbias", "in_n", "vcn", "out_p", "vcp", "out_n", "enb",
          "thru1_p", "cm", "thru1_n", "trim_rcv", "thru2_p", "spare", "thru2_n"]
 
-
 def track(slot):
-    return 33.0 + 1.6 * SLOTS.index(slot)
+    return TRACK_BASE + 1.6 * SLOTS.index(slot)
 
 
 def ptap(cell, x, y, width, length):
@@ -277,15 +307,15 @@ def stage_cell(name, first_stage=False):
         heads[side] = (x + load_width / 2, low, snap(low + load_length + 0.56))
         for y in heads[side][1:]:
             via(cell, 1, heads[side][0], y, wide=0.3)
+    if min(heads["p"][2], heads["n"][2]) < Y["outn.3"] + 0.7:
+        raise SystemExit("layout: the load resistors end below the PMOS lines")
 
     nets.line("vss.rail", 0.7, via=False)
     nets.line("vdd.rail", VDD_RAIL, via=False)
-    for net, y in [("outp.0", 1.9), ("outn.0", 2.6),
-                   ("nbias", 14.5), ("sp.1", 15.2), ("sn.1", 15.9), ("sp.2", 16.6), ("sn.2", 17.3),
-                   ("inp", 25.1), ("inn", 26.1), ("outn.1", 27.1), ("outp.1", 28.1),
-                   ("outp.2", 29.1), ("outn.2", 30.1), ("vcn", 30.9),
-                   ("vcp", 48.1), ("enb", 48.8), ("trim_rcv", 49.5), ("outp.3", 50.2), ("outn.3", 51.4),
-                   ("rlp", heads["p"][2]), ("rln", heads["n"][2])]:
+    for net in ("nbias", "sp.1", "sn.1", "sp.2", "sn.2", "inp", "inn", "outn.1", "outp.1", "outp.2", "outn.2",
+                "vcn", "vcp", "enb", "trim_rcv", "outp.3", "outn.3"):
+        nets.line(net, Y[net])
+    for net, y in (("outp.0", 1.9), ("outn.0", 2.6), ("rlp", heads["p"][2]), ("rln", heads["n"][2])):
         nets.line(net, y)
     nets.touch("outp.0", heads["p"][0])
     nets.touch("outn.0", heads["n"][0])
@@ -293,34 +323,30 @@ def stage_cell(name, first_stage=False):
     nets.touch("rln", heads["n"][0])
 
     # split tails
-    tail_fingers = SIZES["tail"][3]
-    tails = {"sp": ("tail", 2, "nbias", ["vss.rail", "sp.1", "vss.rail"]),
-             "sn": ("tail", 2, "nbias", ["vss.rail", "sn.1", "vss.rail"])}
     bulk = {"bulk": (0.7, False)}
-    row = [dummy("tail") + (bulk,)] + [tails[n] for n in interleave("sp", "sn", tail_fingers // 2)]
-    row += [dummy("tail") + (bulk,)]
-    mos_row(cell, nets, 5.0, 2.4, row)
+    mos_row(cell, nets, 5.0, TAIL_ROW, [piece + (bulk,) if piece[2] == "bulk" else piece for piece in TAIL_PIECES])
 
     # input pair
     pair_fingers = SIZES["pair"][3]
     pair = {"a": ("pair", 2, "inp", ["sp.2", "outn.1", "sp.2"]),
             "b": ("pair", 2, "inn", ["sn.2", "outp.1", "sn.2"])}
-    bulk = {"bulk": (17.6, False)}
+    bulk = {"bulk": (Y["pair_bulk"], False)}
     row = [dummy("pair") + (bulk,)] + [pair[n] for n in interleave("a", "b", pair_fingers // 2)]
     row += [dummy("pair") + (bulk,)]
-    end, placed = mos_row(cell, nets, 6.6, 18.5, row)
-    tie_row(cell, placed, 5.2, end, 18.5, 24.0, 17.6, right)
+    end, placed = mos_row(cell, nets, 6.6, Y["pair_row"], row)
+    tie_row(cell, placed, 5.2, end, Y["pair_row"], Y["pair_top"], Y["pair_bulk"], right)
+    pair_end = end
 
     # NMOS follower loads
     # Their sources share the middle diffusion of each piece, so the outputs carry half the junction area.
     follower_fingers = SIZES["follower"][3]
     follower = {"p": ("follower", 2, "vcn", ["vdd.rail", "outp.2", "vdd.rail"]),
                 "n": ("follower", 2, "vcn", ["vdd.rail", "outn.2", "vdd.rail"])}
-    bulk = {"bulk": (FOLLOWER_ROW - 0.8, False)}
+    bulk = {"bulk": (Y["follower_bulk"], False)}
     row = [dummy("follower") + (bulk,)] + [follower[n] for n in interleave("p", "n", follower_fingers // 2)]
     row += [dummy("follower") + (bulk,)]
-    end, placed = mos_row(cell, nets, 6.6, FOLLOWER_ROW, row)
-    tie_row(cell, placed, 5.2, end, FOLLOWER_ROW, FOLLOWER_ROW + 6.0, FOLLOWER_ROW - 0.8, right)
+    end, placed = mos_row(cell, nets, 6.6, Y["follower_row"], row)
+    tie_row(cell, placed, 5.2, end, Y["follower_row"], Y["follower_top"], Y["follower_bulk"], right)
 
     # PMOS loads and the R_L switches
     if first_stage:
@@ -336,71 +362,83 @@ def stage_cell(name, first_stage=False):
     row = [dummy("switch") + (bulk,), ("switch", 2, "enb", ["vdd.rail", "rlp", "vdd.rail"])] + loads
     row += [("switch", 2, "enb", ["vdd.rail", "rln", "vdd.rail"]), dummy("switch") + (bulk,)]
     end, _ = mos_row(cell, nets, 5.2, PMOS_ROW, row)
-    rect(cell, PSD, 5.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, PMOS_ROW + SIZES["load"][1] / SIZES["load"][3] + 0.3)
+    rect(cell, PSD, 5.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, Y["pmos_top"] + 0.3)
 
-    # degeneration resistor between the sp and sn columns
-    x_sn, x_sp = 21.9, 25.3
+    # degeneration resistor between the sp and sn columns, right of the pair
     degeneration_width, degeneration_length = RESISTORS["degeneration"]
+    x_sn = max(21.9, pair_end + 2.6)
+    x_sp = x_sn + degeneration_length + 0.56
+    y_rs = Y["pair_row"] + 1.5
     degeneration = device("rppd", w=f"{degeneration_width}u", l=f"{degeneration_length}u", b=0)[0]
-    cell.add(gdstk.Reference(degeneration, (x_sn + 0.28, 21.0), rotation=-1.5707963267948966))
+    cell.add(gdstk.Reference(degeneration, (x_sn + 0.28, y_rs + degeneration_width / 2),
+                             rotation=-1.5707963267948966))
     for x in (x_sn, x_sp):
-        via(cell, 1, x, 20.0)
-        via(cell, 2, x, 20.0)
+        via(cell, 1, x, y_rs)
+        via(cell, 2, x, y_rs)
     riser(cell, nets, x_sn, ["sn.1", "sn.2"])
     riser(cell, nets, x_sp, ["sp.1", "sp.2"])
-    vline(cell, M3, x_sn, 15.7, 20.2)
-    vline(cell, M3, x_sp, 15.0, 20.2)
+    vline(cell, M3, x_sn, Y["sn.1"] - 0.2, y_rs + 0.2)
+    vline(cell, M3, x_sp, Y["sp.1"] - 0.2, y_rs + 0.2)
 
     # degeneration capacitor, top plate on sp
     width, length = CAPACITORS["degeneration"]
     cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (x_sn - 0.3 - width, 1.5)))
-    stack(cell, 2, 5, x_sn, 15.9)
-    stack(cell, 2, 5, x_sp, 15.2)
-    topvia(cell, x_sp, 15.2)
-    rect(cell, TM1, x_sn - 1.3, 15.2 - 0.82, x_sp, 15.2 + 0.82)
+    stack(cell, 2, 5, x_sn, Y["sn.1"])
+    stack(cell, 2, 5, x_sp, Y["sp.1"])
+    topvia(cell, x_sp, Y["sp.1"])
+    rect(cell, TM1, x_sn - 1.3, Y["sp.1"] - 0.82, x_sp, Y["sp.1"] + 0.82)
 
     # output divider, tap on cm
     divider_width, divider_length = RESISTORS["divider"]
     divider = device("rppd", w=f"{divider_width}u", l=f"{divider_length}u", b=0)[0]
-    x_rdp, x_rdn = 26.2, 28.4
+    x_rdp = x_sp + 0.9
+    x_rdn = x_rdp + divider_width + 1.2
+    top_head = Y["outp.2"] - 1.2
+    y_rd = top_head - divider_length - 0.28
+    if y_rd - 0.43 < Y["pair_bulk"] + 0.4:
+        raise SystemExit("layout: the output divider reaches the pair's tie bar")
     for x in (x_rdp, x_rdn):
-        cell.add(gdstk.Reference(divider, (x, 18.72)))
-    rect(cell, M1, x_rdp + 0.02, 18.29, x_rdn + divider_width - 0.02, 18.59)
+        cell.add(gdstk.Reference(divider, (x, y_rd)))
+    rect(cell, M1, x_rdp + 0.02, y_rd - 0.43, x_rdn + divider_width - 0.02, y_rd - 0.13)
     for x, net in ((x_rdp + divider_width / 2, "outp.2"), (x_rdn + divider_width / 2, "outn.2")):
         y = nets.lines[net][0]
-        rect(cell, M1, x - 0.15, min(y, 27.75) - 0.15, x + 0.15, max(y, 28.05) + 0.15)
+        rect(cell, M1, x - 0.15, top_head - 0.3, x + 0.15, y + 0.15)
         via(cell, 1, x, y, wide=0.3)
         nets.touch(net, x)
 
     # neutralisation capacitors over the pair, top plates on the outputs
     width, length = CAPACITORS["neutralisation"]
     neutralisation = device("cmim", w=f"{width}u", l=f"{length}u")[0]
-    for x, bottom, top in ((6.0, "inp", "outp.1"), (14.2, "inn", "outn.1")):
-        cell.add(gdstk.Reference(neutralisation, (x, 23.5)))
+    y_cn = Y["inp"] - 1.6
+    for x, bottom, top in ((COLUMNS["in_p"] - width - 0.3, "inp", "outp.1"),
+                           (COLUMNS["in_n"] - width - 0.3, "inn", "outn.1")):
+        cell.add(gdstk.Reference(neutralisation, (x, y_cn)))
         x_bottom, x_top = x + width + 0.3, x + width + 1.6
         stack(cell, 2, 5, x_bottom, nets.lines[bottom][0])
         stack(cell, 2, 5, x_top, nets.lines[top][0])
         nets.touch(bottom, x_bottom)
         nets.touch(top, x_top)
         topvia(cell, x_top, nets.lines[top][0])
-        rect(cell, TM1, x + 1.0, min(nets.lines[top][0] - 0.82, 24.5), x_top, nets.lines[top][0] + 0.82)
+        rect(cell, TM1, x + 1.0, min(nets.lines[top][0] - 0.82, y_cn + 1.0), x_top, nets.lines[top][0] + 0.82)
 
     # columns to the tracks
     riser(cell, nets, COLUMNS["out_n"], ["outn.0", "outn.1", "outn.2", "outn.3"], "out_n")
     riser(cell, nets, COLUMNS["out_p"], ["outp.0", "outp.1", "outp.2", "outp.3"], "out_p")
     riser(cell, nets, COLUMNS["in_p"], ["inp"], "in_p")
     riser(cell, nets, COLUMNS["in_n"], ["inn"], "in_n")
-    riser(cell, nets, 30.5, ["vcn"], "vcn")
-    riser(cell, nets, 31.3, ["nbias"], "nbias")
-    riser(cell, nets, 36.0, ["vcp"], "vcp")
-    riser(cell, nets, 36.8, ["enb"], "enb")
+    statics = x_rdn + divider_width + 1.1
+    riser(cell, nets, statics, ["vcn"], "vcn")
+    riser(cell, nets, statics + 0.8, ["nbias"], "nbias")
+    riser(cell, nets, statics + 1.6, ["vcp"], "vcp")
+    riser(cell, nets, statics + 2.4, ["enb"], "enb")
     slots = ["nbias", "vcn", "vcp", "enb"]
     if first_stage:
-        riser(cell, nets, 37.6, ["trim_rcv"], "trim_rcv")
-        via(cell, 1, 27.8, 18.44)
-        via(cell, 2, 27.8, 18.44)
-        via(cell, 3, 27.8, track("cm"))
-        vline(cell, M3, 27.8, 18.24, track("cm") + 0.2)
+        riser(cell, nets, statics + 3.2, ["trim_rcv"], "trim_rcv")
+        x_cm, y_cm = x_rdn - 0.6, y_rd - 0.28
+        via(cell, 1, x_cm, y_cm)
+        via(cell, 2, x_cm, y_cm)
+        via(cell, 3, x_cm, track("cm"))
+        vline(cell, M3, x_cm, y_cm - 0.2, track("cm") + 0.2)
         slots += ["cm", "trim_rcv"]
     else:
         del nets.lines["trim_rcv"]
@@ -426,23 +464,6 @@ def servo_cell(name):
     """The first stage's own devices: feedback pair, common-mode servo and enable inverter."""
     cell = gdstk.Cell(name)
     nets = Nets()
-    right = SERVO_WIDTH
-
-    # rails
-    rect(cell, M1, 0, 0, right, 1.4)
-    ptap(cell, 1.2, 0.4, right - 2.4, 0.6)
-    rect(cell, M1, 0, VDD_RAIL - 0.8, right, VDD_RAIL + 0.8)
-    ntap(cell, 1.2, right - 1.2, VDD_RAIL - 0.5)
-    rect(cell, NWELL, 0.9, VDD_RAIL - 1.0, right - 0.9, PMOS_ROW + 9.4)
-
-    nets.line("vss.rail", 0.7, via=False)
-    nets.line("vdd.rail", VDD_RAIL, via=False)
-    for net, y in [("nbias", 14.5), ("en", 15.2), ("enb", 15.9), ("fbp", 16.6), ("fbn", 17.3),
-                   ("cm", 18.0), ("vcm", 18.7), ("tse", 19.4), ("ts", 20.1), ("sf", 20.8),
-                   ("sd.1", 21.5), ("trim.1", 22.2), ("outp.1", 22.9), ("outn.1", 23.6),
-                   ("pbias", 50.1), ("sd.2", 50.8), ("en.2", 51.5), ("outp.2", 52.2), ("outn.2", 53.4),
-                   ("trim.2", 54.1), ("enb.2", 54.8)]:
-        nets.line(net, y)
 
     # NMOS row: feedback tail and pair, servo pair and tail, inverter, clamps
     bulk = {"bulk": (0.7, False)}
@@ -451,15 +472,14 @@ def servo_cell(name):
                 "n": ("feedback_pair", 1, "fbn", ["sf", "outn.1"])}
     servo = {"sd": ("servo_pair", 1, "cm", ["ts", "sd.1"]),
              "trim": ("servo_pair", 1, "vcm", ["ts", "trim.1"])}
-    row = [dummy("feedback_tail") + (bulk,),
-           ("feedback_tail", feedback_tail, "nbias", (["vss.rail", "sf"] * feedback_tail)[:feedback_tail + 1])]
-    row += [feedback[n] for n in interleave("p", "n", SIZES["feedback_pair"][3])]
-    row += [servo[n] for n in interleave("sd", "trim", SIZES["servo_pair"][3])]
-    row += [("servo_tail", 1, "nbias", ["tse", "ts"]), ("servo_enable", 1, "en", ["vss.rail", "tse"]),
-            ("inverter_n", 1, "en", ["vss.rail", "enb"]),
-            ("clamp", 1, "enb", ["vss.rail", "outp.1"]), ("clamp", 1, "enb", ["vss.rail", "outn.1"]),
-            dummy("clamp") + (bulk,)]
-    mos_row(cell, nets, 1.0, 2.4, row)
+    nmos = [dummy("feedback_tail") + (bulk,),
+            ("feedback_tail", feedback_tail, "nbias", (["vss.rail", "sf"] * feedback_tail)[:feedback_tail + 1])]
+    nmos += [feedback[n] for n in interleave("p", "n", SIZES["feedback_pair"][3])]
+    nmos += [servo[n] for n in interleave("sd", "trim", SIZES["servo_pair"][3])]
+    nmos += [("servo_tail", 1, "nbias", ["tse", "ts"]), ("servo_enable", 1, "en", ["vss.rail", "tse"]),
+             ("inverter_n", 1, "en", ["vss.rail", "enb"]),
+             ("clamp", 1, "enb", ["vss.rail", "outp.1"]), ("clamp", 1, "enb", ["vss.rail", "outn.1"]),
+             dummy("clamp") + (bulk,)]
 
     # PMOS row: feedback sources, servo mirror, trim hold and inverter
     bulk = {"bulk": (VDD_RAIL, False)}
@@ -467,25 +487,48 @@ def servo_cell(name):
                "n": ("feedback_source", 2, "pbias", ["vdd.rail", "outn.2", "vdd.rail"])}
     mirror = {"sd": ("servo_mirror", 1, "sd.2", ["vdd.rail", "sd.2"]),
               "trim": ("servo_mirror", 1, "sd.2", ["vdd.rail", "trim.2"])}
-    row = [dummy("feedback_source") + (bulk,)]
-    row += [sources[n] for n in interleave("p", "n", SIZES["feedback_source"][3] // 2)]
-    row += [mirror[n] for n in interleave("sd", "trim", SIZES["servo_mirror"][3])]
-    row += [("servo_hold", 1, "en.2", ["vdd.rail", "trim.2"]), ("inverter_p", 1, "en.2", ["vdd.rail", "enb.2"]),
-            dummy("inverter_p") + (bulk,)]
-    end, _ = mos_row(cell, nets, 1.2, PMOS_ROW, row)
-    kind, width, length, fingers = SIZES["feedback_source"]
-    rect(cell, PSD, 1.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, PMOS_ROW + width / fingers + 0.3)
+    pmos = [dummy("feedback_source") + (bulk,)]
+    pmos += [sources[n] for n in interleave("p", "n", SIZES["feedback_source"][3] // 2)]
+    pmos += [mirror[n] for n in interleave("sd", "trim", SIZES["servo_mirror"][3])]
+    pmos += [("servo_hold", 1, "en.2", ["vdd.rail", "trim.2"]), ("inverter_p", 1, "en.2", ["vdd.rail", "enb.2"]),
+             dummy("inverter_p") + (bulk,)]
+
+    # lines above each row, and the width that the rows and columns need
+    nmos_top = TAIL_ROW + max(finger(piece[0]) for piece in nmos)
+    pmos_top = PMOS_ROW + max(finger(piece[0]) for piece in pmos)
+    lines = stacked(nmos_top + 0.4, [(net, 0.7) for net in ("nbias", "en", "enb", "fbp", "fbn", "cm", "vcm", "tse",
+                                                            "ts", "sf", "sd.1", "trim.1", "outp.1", "outn.1")])
+    lines |= stacked(pmos_top + 0.3, [("pbias", 0.7), ("sd.2", 0.7), ("en.2", 0.7), ("outp.2", 0.7),
+                                      ("outn.2", 1.2), ("trim.2", 0.7), ("enb.2", 0.7)])
+    width, length = CAPACITORS["servo"]
+    x_trim = 1.5 + width + 1.4
+    right = snap(max(1.0 + row_width(nmos), 1.2 + row_width(pmos), x_trim + 7.0) + 1.0)
+
+    # rails
+    rect(cell, M1, 0, 0, right, 1.4)
+    ptap(cell, 1.2, 0.4, right - 2.4, 0.6)
+    rect(cell, M1, 0, VDD_RAIL - 0.8, right, VDD_RAIL + 0.8)
+    ntap(cell, 1.2, right - 1.2, VDD_RAIL - 0.5)
+    rect(cell, NWELL, 0.9, VDD_RAIL - 1.0, right - 0.9, pmos_top + 1.15)
+
+    nets.line("vss.rail", 0.7, via=False)
+    nets.line("vdd.rail", VDD_RAIL, via=False)
+    for net, y in lines.items():
+        nets.line(net, y)
+    mos_row(cell, nets, 1.0, TAIL_ROW, nmos)
+    end, _ = mos_row(cell, nets, 1.2, PMOS_ROW, pmos)
+    rect(cell, PSD, 1.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, pmos_top + 0.3)
 
     # servo capacitor, top plate on trim, bottom plate on vdd
-    width, length = CAPACITORS["servo"]
+    # The bottom plate's stack lands on the rail where it is furthest from every track.
     cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (1.5, 1.5)))
-    # The stack lands between the vcp and out_p tracks.
-    rect(cell, M5, 9.7, 1.5 + length, 10.3, VDD_RAIL + 0.85)
-    stack(cell, 1, 5, 10.0, VDD_RAIL + 0.55)
-    x_trim = 1.5 + width + 1.4
-    stack(cell, 2, 5, x_trim, 22.2)
-    topvia(cell, x_trim, 22.2)
-    rect(cell, TM1, 1.5 + width - 1.0, 22.2 - 0.82, x_trim, 22.2 + 0.82)
+    spots = [snap(VDD_RAIL - 0.6 + 0.05 * n) for n in range(25)]
+    spot = max(spots, key=lambda y: min(abs(y - track(slot)) for slot in SLOTS))
+    rect(cell, M5, 9.7, 1.5 + length, 10.3, spot + 0.3)
+    stack(cell, 1, 5, 10.0, spot)
+    stack(cell, 2, 5, x_trim, lines["trim.1"])
+    topvia(cell, x_trim, lines["trim.1"])
+    rect(cell, TM1, 1.5 + width - 1.0, lines["trim.1"] - 0.82, x_trim, lines["trim.1"] + 0.82)
 
     # columns between the rows and to the tracks
     riser(cell, nets, x_trim, ["trim.1", "trim.2"])
@@ -499,10 +542,9 @@ def servo_cell(name):
     for slot in ("nbias", "vcn", "vcp", "enb", "out_p", "out_n", "cm"):
         hline(cell, M4, track(slot), 0, right)
     nets.draw(cell, extend=[(net, 0.5) for net in PORT_LINES])
-    return cell, nets
+    return cell, nets, right
 
 
-SERVO_WIDTH = 40.0
 PORT_LINES = ("fbp", "fbn", "vcm", "pbias", "en", "trim.1")
 CHANNEL_START = 2.4
 CHANNEL_MIDDLE = 5.6
@@ -513,7 +555,7 @@ def core():
     """S1, then S3A and S3B, S2A and S2B, and S3C and S3D, with channels for the stage jumpers."""
     unit = stage_cell("vga_cell")
     half = stage_cell("vga_cell_os_half", first_stage=True)
-    servo, servo_nets = servo_cell("vga_cell_os_servo")
+    servo, servo_nets, servo_width = servo_cell("vga_cell_os_servo")
     first = gdstk.Cell("vga_cell_os")
     first.add(gdstk.Reference(half, (0, 0)), gdstk.Reference(half, (WIDTH, 0)),
               gdstk.Reference(servo, (2 * WIDTH, 0)))
@@ -521,7 +563,7 @@ def core():
     top.add(gdstk.Reference(first, (0, 0)))
 
     # stage placement
-    x = 2 * WIDTH + SERVO_WIDTH
+    x = 2 * WIDTH + servo_width
     start = x
     x += CHANNEL_START
     places = {}
