@@ -209,7 +209,7 @@ def interleave(first, second, count):
     return order
 
 
-# unit cell and first-stage half
+# floorplan
 
 def finger(size):
     kind, width, length, fingers = SIZES[size]
@@ -258,9 +258,12 @@ WIDTH = snap(5.0 + row_width(TAIL_PIECES) + 0.85)
 SLOTS = ["in_p", "nbias", "in_n", "vcn", "out_p", "vcp", "out_n", "enb",
          "thru1_p", "cm", "thru1_n", "trim_rcv", "thru2_p", "spare", "thru2_n"]
 
+
 def track(slot):
     return TRACK_BASE + 1.6 * SLOTS.index(slot)
 
+
+# taps and columns
 
 def ptap(cell, x, y, width, length):
     tap = device("ptap1", w=f"{snap(width):.3f}u", l=f"{snap(length):.3f}u")[0]
@@ -284,6 +287,8 @@ def riser(cell, nets, x, points, slot=None):
     vline(cell, M3, x, min(ys) - 0.145, max(ys) + 0.145, width=0.2)
 
 
+# unit cell and first-stage half
+
 def stage_cell(name, first_stage=False):
     cell = gdstk.Cell(name)
     nets = Nets()
@@ -296,7 +301,7 @@ def stage_cell(name, first_stage=False):
     rect(cell, M1, right - 0.6, 0, right, VDD_RAIL - 1.4)
     rect(cell, M1, 0, VDD_RAIL - 0.8, right, VDD_RAIL + 0.8)
     ntap(cell, 5.2, right - 1.2, VDD_RAIL - 0.5)
-    rect(cell, NWELL, 4.9, VDD_RAIL - 1.0, right - 0.9, PMOS_ROW + 6.8)
+    rect(cell, NWELL, 4.9, VDD_RAIL - 1.0, right - 0.9, Y["pmos_top"] + 0.8)
 
     # load resistors at the left edge, from the outputs up to the switches
     load_width, load_length = RESISTORS["load"]
