@@ -567,24 +567,17 @@ def core():
     top = gdstk.Cell("vga_core")
     top.add(gdstk.Reference(first, (0, 0)))
 
-    # stage placement
-    x = 2 * WIDTH + servo_width
-    start = x
-    x += CHANNEL_START
-    places = {}
-    for name in ("S3A", "S3B", "gap", "S2A", "S2B", "gap2", "S3C", "S3D"):
-        if name == "gap":
-            places["middle"] = x
-            x += CHANNEL_MIDDLE
-            continue
-        if name == "gap2":
-            places["end"] = x
-            x += CHANNEL_END
-            continue
+    # stage placement, with channels for the jumpers
+    start = 2 * WIDTH + servo_width
+    places, x = {}, start + CHANNEL_START
+    for name, channel in (("S3A", 0), ("S3B", 0), ("middle", CHANNEL_MIDDLE), ("S2A", 0), ("S2B", 0),
+                          ("end", CHANNEL_END), ("S3C", 0), ("S3D", 0)):
         places[name] = x
-        top.add(gdstk.Reference(unit, (x, 0)))
-        x += WIDTH
-    right = x
+        if channel:
+            x += channel
+        else:
+            top.add(gdstk.Reference(unit, (x, 0)))
+            x += WIDTH
 
     # rails and shared tracks through the channels
     for x0, x1 in ((start, places["S3A"]), (places["middle"], places["S2A"]), (places["end"], places["S3C"])):
