@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+# doc/vga_core_layout.png is written by this script (make layout-plot) and committed; never edit it by hand.
+
 # layer colours, bottom up
 LAYERS = [
     ((31, 0), 0x3a6e3a, "NWell"),
@@ -46,13 +48,13 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.zoom_fit()
 
-    # keep the picture under 300 kB
+    # picture under 300 kB
     box = view.active_cellview().cell.dbbox()
     width = 2400
     height = max(200, int(width * box.height() / box.width()) + 40)
     target.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(target), width, height, 1, 1, 0, db.DBox(), False)
-    print(f"plot: wrote {target} ({target.stat().st_size // 1024} kB), generated from {source} by layout/plot.py")
+    print(f"plot: wrote {target} ({target.stat().st_size // 1024} kB) from {source}")
 
 
 if __name__ == "__main__":
