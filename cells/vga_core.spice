@@ -14,9 +14,10 @@ XM3 sp nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
 XM4 sn nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
 
 * degeneration
-* 400 ohm sets (gm + gmb) R_S/2 near 0.4, and 0.6 pF puts a zero near 660 MHz against the node poles
+* 400 ohm sets (gm + gmb) R_S/2 near 0.4. 1 pF puts the zero near 400 MHz, which the extracted
+* wiring needs at maximum gain, and peaks the response by up to 1.7 dB at the low-gain end.
 XRS sp sn vss rppd w=2u l=2.84u b=0
-XCS sp sn cap_cmim w=20u l=20u
+XCS sp sn cap_cmim w=26u l=26u
 
 * output common-mode resistors behind their enable switches
 * 14 kohm carries about 29 uA at tt, so the tail still feeds the NMOS loads at ss_cold
@@ -61,7 +62,7 @@ XM4A sna nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
 
 * degeneration
 XRSA spa sna vss rppd w=2u l=2.84u b=0
-XCSA spa sna cap_cmim w=20u l=20u
+XCSA spa sna cap_cmim w=26u l=26u
 
 * output common-mode resistors behind their enable switches
 XRLPA rlpa outp vss rppd w=1u l=54.2u b=0
@@ -91,7 +92,7 @@ XM4B snb nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
 
 * degeneration
 XRSB spb snb vss rppd w=2u l=2.84u b=0
-XCSB spb snb cap_cmim w=20u l=20u
+XCSB spb snb cap_cmim w=26u l=26u
 
 * output common-mode resistors behind their enable switches
 XRLPB rlpb outp vss rppd w=1u l=54.2u b=0
@@ -185,16 +186,4 @@ XCL1N s1n enb vss vss sg13_lv_nmos w=1u l=0.13u
 XCL2P s2p enb vss vss sg13_lv_nmos w=1u l=0.13u
 XCL2N s2n enb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* estimated wire loads from the floorplan
-* A 45 um cell pitch in a core of about 380 by 45 um, with S2 between the S3 cells. They stand
-* until the drawn core's extraction replaces them.
-CW1P s1p vss 30f
-CW1N s1n vss 30f
-CW2P s2p vss 50f
-CW2N s2n vss 50f
-CW3P outp vss 45f
-CW3N outn vss 45f
-CWCN vcn vss 40f
-CWCP vcp vss 40f
-CWNB nbias vss 40f
 .ends vga_core
