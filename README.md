@@ -20,9 +20,7 @@ The gain stages are a cascade of identical gate-tuned unit cells. Each cell is a
 
 | Block | File | Contents |
 |---|---|---|
-| vga_cell | cells/vga_cell.spice | unit cell: degenerated pair on split tails, R_L, R_D, NMOS follower and PMOS current loads, neutralisation and degeneration capacitors |
-| vga_cell_os | cells/vga_cell_os.spice | first stage: two unit cells' worth of devices and the offset feedback pair on its own tail and sources |
-| vga_core | cells/vga_core.spice | S1, then two and four unit cells in parallel, with estimated wire loads |
+| vga_core | cells/vga_core.spice, layout/vga_core.py | the cascade: S1 (vga_cell_os, two unit halves with the offset feedback pair and its own common-mode servo), S2 (two vga_cell) and S3 (four vga_cell), with the enable inverter, the NMOS-load rail switch and the inter-stage clamps. The unit cell vga_cell is a degenerated pair on split tails with switched R_L, R_D in two halves, NMOS follower and PMOS current loads, neutralisation and degeneration capacitors. The layout script draws the core from the kit's PCells |
 | vga_ctrl | cells/vga_ctrl.spice | control-voltage generator: attenuator, exponential converter, replica NMOS load (vcn), replica half-cell and servo (vcp) |
 | vga_dcoc | cells/vga_dcoc.spice | offset loop: weak-inversion OTA with common-mode feedback on cap_cmim, 16 times its current in fast mode |
 | vga_bias | cells/vga_bias.spice | weak-inversion beta multiplier with start-up and a start-up detector |
