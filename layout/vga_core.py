@@ -31,10 +31,11 @@ SIZES = {
     "feedback_source": ("pmos", 33, 1, 4),
     "inverter_p": ("pmos", 4, 0.13, 1),
     "inverter_n": ("nmos", 2, 0.13, 1),
+    "rail_switch": ("pmos", 60, 0.13, 12),
     "clamp": ("nmos", 1, 0.13, 1),
 }
 RESISTORS = {"degeneration": (2, 2.84), "load": (1, 54.2), "divider": (1, 8.9)}
-CAPACITORS = {"degeneration": (20, 20), "neutralisation": (4, 4), "servo": (26, 26)}
+CAPACITORS = {"degeneration": (26, 26), "neutralisation": (5.5, 5.5), "servo": (26, 26)}
 
 ACTIV, POLY, CONT, M1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
 M2, M3, M4, M5, TM1 = (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -246,7 +247,15 @@ Y = stacked(TAIL_ROW + finger("tail"), [
     ("vcp", 1.0), ("enb", 0.7), ("trim_rcv", 0.7), ("outp.3", 0.7), ("outn.3", 1.2)])
 VDD_RAIL, PMOS_ROW = Y["vdd_rail"], Y["pmos_row"]
 TRACK_BASE = Y["follower_row"] + 1.1
-COLUMNS = {"out_n": 2.8, "out_p": 5.0, "in_p": 10.3, "in_n": 18.5}
+# The input columns carry the neutralisation capacitors on their left, spaced so that each
+# capacitor's TopMetal1 keeps the 1.64 um TM1.b space from its neighbour's top-plate via.
+COLUMNS = {"out_n": 2.8, "out_p": 5.0, "in_p": 7.0, "in_n": 16.4}
+
+# The switched follower rail is a Metal2 band between the followers and the vdd rail, wide
+# enough for the followers' 0.55 mA. It stays below the out_p track to keep the stage outputs'
+# wiring capacitance down.
+VDDN = Y["follower_top"] + 0.35
+VDDN_BAND = (VDDN - 0.45, VDDN + 0.3)
 TAIL_PIECES = [dummy("tail")] + [
     {"sp": ("tail", 2, "nbias", ["vss.rail", "sp.1", "vss.rail"]),
      "sn": ("tail", 2, "nbias", ["vss.rail", "sn.1", "vss.rail"])}[n]
@@ -300,6 +309,7 @@ def stage_cell(name, first_stage=False):
     rect(cell, M1, 0, 0, 0.6, VDD_RAIL - 1.4)
     rect(cell, M1, right - 0.6, 0, right, VDD_RAIL - 1.4)
     rect(cell, M1, 0, VDD_RAIL - 0.8, right, VDD_RAIL + 0.8)
+    rect(cell, M2, 0, VDDN_BAND[0], right, VDDN_BAND[1])
     ntap(cell, 5.2, right - 1.2, VDD_RAIL - 0.5)
     rect(cell, NWELL, 4.9, VDD_RAIL - 1.0, right - 0.9, Y["pmos_top"] + 0.8)
 
@@ -317,6 +327,7 @@ def stage_cell(name, first_stage=False):
 
     nets.line("vss.rail", 0.7, via=False)
     nets.line("vdd.rail", VDD_RAIL, via=False)
+    nets.line("vddn", VDDN)
     for net in ("nbias", "sp.1", "sn.1", "sp.2", "sn.2", "inp", "inn", "outn.1", "outp.1", "outp.2", "outn.2",
                 "vcn", "vcp", "enb", "trim_rcv", "outp.3", "outn.3"):
         nets.line(net, Y[net])
@@ -345,8 +356,8 @@ def stage_cell(name, first_stage=False):
     # NMOS follower loads
     # Their sources share the middle diffusion of each piece, so the outputs carry half the junction area.
     follower_fingers = SIZES["follower"][3]
-    follower = {"p": ("follower", 2, "vcn", ["vdd.rail", "outp.2", "vdd.rail"]),
-                "n": ("follower", 2, "vcn", ["vdd.rail", "outn.2", "vdd.rail"])}
+    follower = {"p": ("follower", 2, "vcn", ["vddn", "outp.2", "vddn"]),
+                "n": ("follower", 2, "vcn", ["vddn", "outn.2", "vddn"])}
     bulk = {"bulk": (Y["follower_bulk"], False)}
     row = [dummy("follower") + (bulk,)] + [follower[n] for n in interleave("p", "n", follower_fingers // 2)]
     row += [dummy("follower") + (bulk,)]
@@ -385,13 +396,21 @@ def stage_cell(name, first_stage=False):
     vline(cell, M3, x_sn, Y["sn.1"] - 0.2, y_rs + 0.2)
     vline(cell, M3, x_sp, Y["sp.1"] - 0.2, y_rs + 0.2)
 
-    # degeneration capacitor, top plate on sp
+    # degeneration capacitor right of the neutralisation pair, bottom plate on sn
+    # Both columns lie under the bottom plate, so the sp column climbs past its top edge and
+    # reaches the top plate through TopMetal1 from there. The plate starts 3.4 um right of the
+    # in_n column for the TM1.b space to that column's top-plate via.
     width, length = CAPACITORS["degeneration"]
-    cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (x_sn - 0.3 - width, 1.5)))
+    x_cs = COLUMNS["in_n"] + 3.4
+    if x_cs + width + 0.9 > right:
+        raise SystemExit("layout: the degeneration capacitor overruns the cell")
+    cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (x_cs, 1.5)))
     stack(cell, 2, 5, x_sn, Y["sn.1"])
-    stack(cell, 2, 5, x_sp, Y["sp.1"])
-    topvia(cell, x_sp, Y["sp.1"])
-    rect(cell, TM1, x_sn - 1.3, Y["sp.1"] - 0.82, x_sp, Y["sp.1"] + 0.82)
+    y_top = 1.5 + length + 1.8
+    vline(cell, M3, x_sp, y_rs, y_top + 0.2)
+    stack(cell, 3, 5, x_sp, y_top)
+    topvia(cell, x_sp, y_top)
+    rect(cell, TM1, x_sp - 0.82, 1.5 + length - 1.0, x_sp + 0.82, y_top)
 
     # output divider, tap on cm
     divider_width, divider_length = RESISTORS["divider"]
@@ -411,7 +430,7 @@ def stage_cell(name, first_stage=False):
         via(cell, 1, x, y, wide=0.3)
         nets.touch(net, x)
 
-    # neutralisation capacitors over the pair, top plates on the outputs
+    # neutralisation capacitors left of the input columns, top plates on the outputs
     width, length = CAPACITORS["neutralisation"]
     neutralisation = device("cmim", w=f"{width}u", l=f"{length}u")[0]
     y_cn = Y["inp"] - 1.6
@@ -486,7 +505,7 @@ def servo_cell(name):
              ("clamp", 1, "enb", ["vss.rail", "outp.1"]), ("clamp", 1, "enb", ["vss.rail", "outn.1"]),
              dummy("clamp") + (bulk,)]
 
-    # PMOS row: feedback sources, servo mirror, trim hold and inverter
+    # PMOS row: feedback sources, servo mirror, trim hold, inverter and rail switch
     bulk = {"bulk": (VDD_RAIL, False)}
     sources = {"p": ("feedback_source", 2, "pbias", ["vdd.rail", "outp.2", "vdd.rail"]),
                "n": ("feedback_source", 2, "pbias", ["vdd.rail", "outn.2", "vdd.rail"])}
@@ -496,6 +515,7 @@ def servo_cell(name):
     pmos += [sources[n] for n in interleave("p", "n", SIZES["feedback_source"][3] // 2)]
     pmos += [mirror[n] for n in interleave("sd", "trim", SIZES["servo_mirror"][3])]
     pmos += [("servo_hold", 1, "en.2", ["vdd.rail", "trim.2"]), ("inverter_p", 1, "en.2", ["vdd.rail", "enb.2"]),
+             ("rail_switch", SIZES["rail_switch"][3], "enb.2", ["vdd.rail", "vddn.2"] * 6 + ["vdd.rail"]),
              dummy("inverter_p") + (bulk,)]
 
     # lines above each row, and the width that the rows and columns need
@@ -505,6 +525,7 @@ def servo_cell(name):
                                                             "ts", "sf", "sd.1", "trim.1", "outp.1", "outn.1")])
     lines |= stacked(pmos_top + 0.3, [("pbias", 0.7), ("sd.2", 0.7), ("en.2", 0.7), ("outp.2", 0.7),
                                       ("outn.2", 1.2), ("trim.2", 0.7), ("enb.2", 0.7)])
+    lines["vddn.2"] = snap(PMOS_ROW + finger("rail_switch") + 0.5)
     width, length = CAPACITORS["servo"]
     x_trim = 1.5 + width + 1.4
     right = snap(max(1.0 + row_width(nmos), 1.2 + row_width(pmos), x_trim + 7.0) + 1.0)
@@ -513,6 +534,7 @@ def servo_cell(name):
     rect(cell, M1, 0, 0, right, 1.4)
     ptap(cell, 1.2, 0.4, right - 2.4, 0.6)
     rect(cell, M1, 0, VDD_RAIL - 0.8, right, VDD_RAIL + 0.8)
+    rect(cell, M2, 0, VDDN_BAND[0], right, VDDN_BAND[1])
     ntap(cell, 1.2, right - 1.2, VDD_RAIL - 0.5)
     rect(cell, NWELL, 0.9, VDD_RAIL - 1.0, right - 0.9, pmos_top + 1.15)
 
@@ -521,8 +543,28 @@ def servo_cell(name):
     for net, y in lines.items():
         nets.line(net, y)
     mos_row(cell, nets, 1.0, TAIL_ROW, nmos)
-    end, _ = mos_row(cell, nets, 1.2, PMOS_ROW, pmos)
+    end, placed = mos_row(cell, nets, 1.2, PMOS_ROW, pmos)
     rect(cell, PSD, 1.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, pmos_top + 0.3)
+
+    # rail switch connections for the followers' current
+    # Every strip gets a wider Metal1 leg and every drain a second via, and a wide Metal3
+    # column takes the drains down to the vddn band under the vdd rail.
+    x_switch, _, strips = placed[-2]
+    y = lines["vddn.2"]
+    top = PMOS_ROW + finger("rail_switch")
+    centres = [x_switch + (left + right_edge) / 2 for left, right_edge in strips]
+    for n, centre in enumerate(centres):
+        if n % 2:
+            rect(cell, M1, centre - 0.13, top, centre + 0.13, y + 0.585)
+            via(cell, 1, centre, y + 0.44, lower=(0.21, 0.29), upper=ALONG_X)
+        else:
+            rect(cell, M1, centre - 0.13, VDD_RAIL, centre + 0.13, PMOS_ROW)
+    rect(cell, M2, centres[1] - 0.25, y - 0.145, centres[-2] + 0.25, y + 0.585)
+    x_column = centres[len(centres) // 2]
+    vline(cell, M3, x_column, VDDN_BAND[0], y + 0.585, width=0.8)
+    for dx in (-0.21, 0.21):
+        for y_cut in (y, y + 0.44, VDDN - 0.25, VDDN + 0.17):
+            rect(cell, VIAS[2], x_column + dx - 0.095, y_cut - 0.095, x_column + dx + 0.095, y_cut + 0.095)
 
     # servo capacitor, top plate on trim, bottom plate on vdd
     # The bottom plate's stack lands on the rail where it is furthest from every track.
@@ -583,6 +625,7 @@ def core():
     for x0, x1 in ((start, places["S3A"]), (places["middle"], places["S2A"]), (places["end"], places["S3C"])):
         rect(top, M1, x0, 0, x1, 1.4)
         rect(top, M1, x0, VDD_RAIL - 0.8, x1, VDD_RAIL + 0.8)
+        rect(top, M2, x0, VDDN_BAND[0], x1, VDDN_BAND[1])
         for slot in ("nbias", "vcn", "vcp", "enb"):
             hline(top, M4, track(slot), x0, x1)
 
