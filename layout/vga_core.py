@@ -485,7 +485,7 @@ def tie_row(cell, placed, island, end, bottom, top, bar, right):
 
 
 def servo_cell(name):
-    """The first stage's own devices: feedback pair, common-mode servo and enable inverter."""
+    """The first stage's own devices: feedback pair, common-mode servo, enable inverter and rail switch."""
     cell = gdstk.Cell(name)
     nets = Nets()
 
@@ -548,7 +548,7 @@ def servo_cell(name):
 
     # rail switch connections for the followers' current
     # Every strip gets a wider Metal1 leg and every drain a second via, and a wide Metal3
-    # column takes the drains down to the vddn band under the vdd rail.
+    # column takes the drains down to the vddn band below the vdd rail.
     x_switch, _, strips = placed[-2]
     y = lines["vddn.2"]
     top = PMOS_ROW + finger("rail_switch")
