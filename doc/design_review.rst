@@ -5,9 +5,13 @@ The plan of the amplifier was reviewed by hand calculation before any circuit wa
 again in a second reading of the plan and the specification. Each finding below gives the case
 that fails, how serious it is, what was changed, and the row, bench or run that now covers it.
 Rows are the ``spec`` rows of ``signoff/vga.toml`` and its included limits. Entries R12 to R14
-come from the second reading. The figures in the failing-case column are hand calculations
-from those readings, not simulation results. The rows named in the last column hold the
-simulated figures.
+come from the second reading. The figures in the failing-case column of R1 to R14 are hand
+calculations from those readings, not simulation results. The rows named in the last column
+hold the simulated figures.
+
+R15 to R23, and the raised R9, come from the review of the first transistor build, which was
+simulated on the schematic at the corners where rows missed (figures marked "by hand" were
+calculated). R24 to R29 come from running that build at conditions that no bench covered.
 
 .. list-table::
    :header-rows: 1
@@ -81,12 +85,17 @@ simulated figures.
      - The generator settles vcn to 1 mV.
      - Row ``wake`` at vctrl 0.1 V.
    * - R9
-     - S1's tails sit at the external input common mode, so the tails' output resistance shifts
-       S1's current against the replica.
-     - Minor
-     - Tails 1 um long.
-     - ``make cm-sweep``, the gain bench at input common modes of 0.60 and 0.70 V at tt, run
-       outside CI and recorded in ``doc/notes/input-common-mode.md``.
+     - S1's tails sit at the input common mode while the replica's follow its own output, so at
+       ff_hot and maximum gain S1 carries about 21 uA a side less than S2 and sits 80 mV above
+       the replica. S2 inherits the offset. S1 then gives 3.6 dB of span against 6.7 dB in S2,
+       and at ff_cold the stage errors are 1.27, 1.08 and 0.14 dB.
+     - Serious (raised from minor)
+     - S1 has its own output common-mode loop. A servo compares its R_D centre tap with vcm and
+       drives trim sources that carry 40% of S1's PMOS current, from zero to about twice that,
+       so it corrects in both directions. S2's output stays within 10 mV of vcm without one.
+     - Rows ``span`` and ``gain_error`` at every corner, and ``make crossings``, which runs the
+       gain and headroom benches at input common modes of 0.60 and 0.70 V at ss_cold and ff_hot,
+       recorded in ``doc/notes/crossings.md``.
    * - R10
      - Whole-macro transients cost minutes each, and the rows need dozens of them.
      - Minor
@@ -120,3 +129,112 @@ simulated figures.
        are gated by that reset.
      - Row ``sequencer_bench`` (power-up case with the flip-flops preset to the finished state)
        and row ``startup`` (supply ramp with en high, which also shows the detector rising).
+   * - R15
+     - At ff_hot and maximum gain the 10 um PMOS loads carry 120 uA with 25 mV of VSD above
+       VDSAT, so their gds takes a fifth of the output conductance and the maximum gain falls
+       to 15.4 dB.
+     - Serious
+     - PMOS loads of 24u at L = 0.5 um, with 50 mV or more above VDSAT at their largest
+       current.
+     - Rows ``gain_max`` and ``function`` at ff_hot, and ``bandwidth`` at ss_cold.
+   * - R16
+     - At ss_cold and vctrl 0.1 V the tail carries 71 uA at its real VDS, R_L of 7 kohm takes
+       57 uA, and the NMOS loads get 14.5 of the 20.7 uA that the law asks for. The PMOS loads
+       carry nothing, both servos rail and the best-fit error is 2.98 dB.
+     - Serious
+     - R_L of 14 kohm with R_D of 2 x 2.35 kohm at the same R_par, after R9's loop.
+     - Rows ``gain_error`` and ``stability`` at ss_cold, and the project row
+       ``current_balance``, which holds the smallest PMOS-load current at 10% of the tail or
+       more at every corner.
+   * - R17
+     - The converter's knee moves with mismatch. In one of ten samples at tt the gain is flat
+       above vctrl 0.82 V and the best-fit error is 2.43 dB, and in another the NMOS loads still
+       carry 1.2 uA at 0.9 V.
+     - Serious
+     - The devices that set the knee (the tails that split I_T, the mirror sinks and the
+       reference PMOS pair) are sized for a sigma of 2% of I_b or less.
+     - Rows ``span_mismatch``, ``gain_error_mismatch`` and ``gain_max_mismatch``.
+   * - R18
+     - With en low at ff_hot, 36 of the 41 uA of supply current is tail leakage, because the
+       pair gates float to vdd through the previous stage's R_L.
+     - Serious
+     - The inter-stage nodes are clamped to vss with en low, and every remaining branch has a
+       switch of its own.
+     - Row ``powerdown_current`` at ff_hot, with the breakdown by block in
+       ``doc/notes/powerdown-current.md``.
+   * - R19
+     - The estimated wire loads were a third of a floorplan's, which costs the schematic 40 MHz
+       of bandwidth at ss_cold.
+     - Serious
+     - Wire loads of 30, 50 and 45 fF per side until the core was drawn, and S2 placed between
+       the S3 cells.
+     - Row ``bandwidth``, and ``core_bandwidth`` on the extracted core.
+   * - R20
+     - Clamping the inter-stage nodes draws vdd over two R_L in parallel, about 0.84 mA at ff_hot
+       with en low (by hand).
+     - Serious
+     - A PMOS switch in series with every R_L at its vdd end, the replica's too, dropping under
+       10 mV.
+     - Row ``powerdown_current`` at ff_hot.
+   * - R21
+     - With the floorplan's loads and the wider PMOS loads the schematic bandwidth falls to about
+       330 MHz at ss_cold, so extraction would leave about 290 MHz (by hand).
+     - Serious
+     - Stronger neutralisation and a degeneration zero aimed at maximum gain, sized on the
+       extracted core (``doc/notes/vga_core-bandwidth-floorplan.md``).
+     - Row ``bandwidth`` and ``core_bandwidth`` on the extracted core.
+   * - R22
+     - The wider PMOS loads put about 2.8 pF on vcp and the larger R_L raises the replica's gain,
+       so the vcp servo keeps 25 to 30 degrees at vctrl 0.9 V (by hand).
+     - Serious
+     - About three times the servo's output-stage current, with the nulling resistor moved to
+       match.
+     - Row ``stability`` with the servo probed at vctrl 0.1 and 0.9 V, and the ``wake`` rows.
+   * - R23
+     - At ff_hot with a 0.60 V input common mode S1 carries about 42 uA a side less than two unit
+       cells, and a trim that can only add current leaves 25 uA uncorrected (by hand).
+     - Serious
+     - S1's main PMOS loads are 60% of two units' and the servo's trim sources carry the rest,
+       from zero to about twice their share.
+     - Rows ``span`` and ``gain_error`` at ff_hot and ff_cold, and ``make crossings``.
+   * - R24
+     - After enable vcn parks at its maximum-gain value for about 0.9 us before it moves. At
+       ss_cold and vctrl 0.5 V wake-up passes by 30 ns, and after a 100 ns en-low pulse it takes
+       2.2 us.
+     - Serious
+     - The generator no longer waits at maximum gain after enable, and a restart starts from the
+       same state as a cold start.
+     - Rows ``wake`` and ``wake_mismatch``, and the restart run recorded in
+       ``doc/notes/vga_ctrl-restart.md``.
+   * - R25
+     - A vctrl step from 0.9 to 0.5 V gives no change for 850 ns and then a 1.8 dB undershoot,
+       because the converter winds up while vctrl is above the top of its range.
+     - Serious
+     - The converter does not wind up above the top of the range.
+     - Project row ``control_step``, steps between 0.1, 0.5 and 0.9 V in both directions.
+   * - R26
+     - A 100 mV supply step at the low-gain end rings at about 2.5 MHz for 0.5 us while every
+       probed loop shows more than 45 degrees.
+     - Serious
+     - The loop that rings is probed in the stability bench and given 50 degrees.
+     - Row ``stability``.
+   * - R27
+     - Under other mismatch draws than the project's the maximum gain fell to 14.0 dB in one
+       sample of 20, and the error exceeded 1 dB in more than half.
+     - Serious
+     - As R17.
+     - Rows ``gain_max_mismatch``, ``span_mismatch`` and ``gain_error_mismatch``.
+   * - R28
+     - At ss_cold vcp sits on its rail over the lower half of the control range and the output
+       common mode moves 44 mV with gain, while the headroom bench printed only the pin ends.
+     - Minor
+     - As R16. The headroom bench prints the servo margins over the whole range and the largest
+       output common-mode move.
+     - Project row ``current_balance``.
+   * - R29
+     - At ss_cold and vctrl 0.1 V the gain still moves by 0.15 dB at the end of the wake
+       record, so the wake time was judged against an unsettled value.
+     - Minor
+     - The wake measurement fails when the gain of the record's last 0.5 us moves by more than
+       0.1 dB, and the record is long enough to settle.
+     - Rows ``wake`` and ``wake_mismatch``.
