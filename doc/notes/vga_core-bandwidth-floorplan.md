@@ -10,4 +10,4 @@ The first drawn core, with 4u neutralisation and 20u degeneration squares, gave 
 
 The same sweep, repeated on the extracted netlist with the capacitors' sizes as parameters, moved the choice. Extraction lowers the node poles, so a given zero peaks less at the low-gain end than on the schematic, and the 5.5u neutralisation with 26u degeneration squares (1 pF) reached 327 MHz at ss_cold at maximum gain. The cost is peaking at the low-gain end: 1.4 dB at ss_cold and 1.6 dB at ff_cold at vctrl 0.1 V, near 0.8 to 1.2 GHz, against 0.5 dB in the plan. It is accepted, because the bandwidth is a limit of the specification and the peaking lies above the band. With 24u squares the peaking stays near 1 dB, but ss_cold reaches only 309 MHz.
 
-The core drawn again with these capacitors gave 328 MHz at ss_cold, 338 MHz at ss_hot, 375 MHz at tt and 406 MHz at ff_cold and ff_hot on its extraction (`signoff run signoff/vga_core.toml`, commit of the merge that brought the redrawn core).
+The core drawn again with these capacitors gave 328 MHz at ss_cold, 338 MHz at ss_hot, 375 MHz at tt and 406 MHz at ff_cold and ff_hot on its extraction (`signoff run signoff/vga_core.toml` on the files of commit 8385e15).
