@@ -40,7 +40,7 @@ signoff: seq layout
 # gain and headroom benches run at ss_cold and ff_hot with the input common mode at 0.60 and
 # 0.70 V, each level in a copy of the tracked files with the benches' 0.65 V replaced. Every
 # run goes ahead even when one misses, and the target then fails.
-crossings: seq
+crossings: seq layout
 	@mkdir -p build/crossings; status=0; \
 	for corner in ff_wcs_hot ss_bcs_cold; do \
 	  for bench in startup headroom ac gain; do \

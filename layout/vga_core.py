@@ -298,6 +298,9 @@ def riser(cell, nets, x, points, slot=None):
 
 # unit cell and first-stage half
 
+TAIL_TAPS = {}
+
+
 def stage_cell(name, first_stage=False):
     cell = gdstk.Cell(name)
     nets = Nets()
@@ -469,6 +472,8 @@ def stage_cell(name, first_stage=False):
     for slot in slots:
         hline(cell, M4, track(slot), 0, right)
     nets.draw(cell)
+    TAIL_TAPS[name] = {net: (sum(nets.reach[net]) / len(nets.reach[net]), nets.lines[net][0])
+                       for net in ("sp.1", "sn.1")}
     return cell
 
 
@@ -687,6 +692,15 @@ def core():
         vline(top, M3, x_s2, nets.lines[f"s2{side}"][0], track(f"out_{side}"))
     riser(top, nets, end + 4.2, ["enb"], "enb")
     nets.draw(top)
+
+    # tail-node labels, so the extraction keeps the schematic's names for the benches' probes
+    for prefix, cell, x0 in (("xs1_", "vga_cell_os_half", 0), ("xs1_", "vga_cell_os_half", WIDTH),
+                             ("xs3a_", "vga_cell", places["S3A"]), ("xs3b_", "vga_cell", places["S3B"]),
+                             ("xs2a_", "vga_cell", places["S2A"]), ("xs2b_", "vga_cell", places["S2B"]),
+                             ("xs3c_", "vga_cell", places["S3C"]), ("xs3d_", "vga_cell", places["S3D"])):
+        half = "" if cell == "vga_cell" else ("a" if x0 == 0 else "b")
+        for net, (x, y) in TAIL_TAPS[cell].items():
+            label(top, M2, f"{prefix}{net.split('.')[0]}{half}", x0 + x, y)
 
     # port labels
     label(top, M1, "vss", 10, 0.7)
