@@ -19,10 +19,12 @@ def main():
     table = read_table(folder / "wake.dat")
     result = wake_time(table["time"], table["vin_diff"], table["vout_diff"], TONE_HZ, ENABLE_S)
     print(f"wake: final gain {result['final_gain_db']:.2f} dB, "
-          f"offset {result['final_offset_v'] * 1e3:.2f} mV")
+          f"offset {result['final_offset_v'] * 1e3:.2f} mV, "
+          f"drift {result['drift_db']:.3f} dB over the last 0.5 us")
     print(f"time_us = {result['wake_s'] * 1e6:.4f}")
     print(f"final_gain_db = {result['final_gain_db']:.3f}")
     print(f"final_offset_mv = {result['final_offset_v'] * 1e3:.3f}")
+    print(f"drift_db = {result['drift_db']:.4f}")
 
 
 if __name__ == "__main__":

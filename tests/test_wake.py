@@ -10,7 +10,7 @@ T_ENABLE = 100e-9
 GAIN = 3.0
 
 
-def record(segments, stop=1e-6, amplitude=0.01):
+def record(segments, stop=1.5e-6, amplitude=0.01, drift_db_per_s=0.0):
     """Build a record whose gain and offset change at the given times."""
     t = np.arange(0, stop + 0.05e-9, 0.1e-9)
     gain = np.zeros_like(t)
@@ -18,6 +18,7 @@ def record(segments, stop=1e-6, amplitude=0.01):
     for start, segment_gain, segment_offset in sorted(segments):
         gain[t >= start] = segment_gain
         offset[t >= start] = segment_offset
+    gain = gain * 10 ** (drift_db_per_s * t / 20)
     vin = amplitude * np.sin(2 * np.pi * FREQ * t)
     vout = gain * amplitude * np.sin(2 * np.pi * FREQ * t + 1.0) + offset
     return t, vin, vout
@@ -77,3 +78,32 @@ def test_short_or_bad_record_raises():
         wake_time(t, vin, vout, 0.0, T_ENABLE)
     with pytest.raises(ValueError):
         wake_time(t, vin, np.where(t > 5e-7, np.inf, vout), FREQ, T_ENABLE)
+
+
+def test_drifting_record_raises():
+    print("wake: 0.15 dB drift over the last 0.5 us")
+    t, vin, vout = record([(0, 0.0, 0.3), (T_ENABLE + 200e-9, GAIN, 0.0)],
+                          drift_db_per_s=0.15 / 0.5e-6)
+    with pytest.raises(ValueError, match="still moves"):
+        wake_time(t, vin, vout, FREQ, T_ENABLE)
+
+
+def test_slow_drift_passes():
+    print("wake: 0.05 dB drift over the last 0.5 us")
+    t, vin, vout = record([(0, 0.0, 0.3), (T_ENABLE + 200e-9, GAIN, 0.0)],
+                          drift_db_per_s=0.05 / 0.5e-6)
+    result = wake_time(t, vin, vout, FREQ, T_ENABLE)
+    assert result["wake_s"] == pytest.approx(200e-9, abs=1e-12)
+    assert 0.04 < result["drift_db"] < 0.05
+
+
+def test_late_step_raises():
+    t, vin, vout = record([(0, GAIN, 0.0), (1.3e-6, GAIN * 1.02, 0.0)])
+    with pytest.raises(ValueError, match="still moves"):
+        wake_time(t, vin, vout, FREQ, T_ENABLE)
+
+
+def test_record_shorter_than_drift_span_raises():
+    t, vin, vout = record([(0, GAIN, 0.0)], stop=0.5e-6)
+    with pytest.raises(ValueError, match="drift span"):
+        wake_time(t, vin, vout, FREQ, T_ENABLE)
