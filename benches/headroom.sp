@@ -89,7 +89,7 @@ end
 echo "headroom: control range at sweep points $&range_start to $&range_end"
 
 * load current against tail current, every cell
-* The kit's PSP devices report ids positive for both types, so a reversed load counts against the share.
+* PSP gives ids positive for both types in normal operation, so a reversed load lowers the share.
 let load_s1 = @n.xdut.xcore.xs1.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs1.xm8.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs1.xm7t.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs1.xm8t.nsg13_lv_pmos[ids]
 let tail_s1 = @n.xdut.xcore.xs1.xm3a.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs1.xm4a.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs1.xm3b.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs1.xm4b.nsg13_lv_nmos[ids]
 let load_s2a = @n.xdut.xcore.xs2a.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs2a.xm8.nsg13_lv_pmos[ids]
