@@ -22,38 +22,109 @@ XDUT inp inn outp outn vctrl en fast bias_ok vdd 0 vga_top
 Cop outp 0 200f
 Con outn 0 200f
 
+* load and tail sense copies
+* The drawn core's devices are renumbered in its extraction, so each load and tail current is
+* read from a copy of the device at the same gate, source and drain voltages, which carries
+* the same DC current.
+Bsvcp svcp 0 V = v(xdut.vcp)
+Bstrim strim 0 V = v(xdut.trim)
+Bsnb snbias 0 V = v(xdut.nbias)
+Bs1p ds1p 0 V = v(xdut.xcore.s1p)
+Bs1n ds1n 0 V = v(xdut.xcore.s1n)
+Bs2p ds2p 0 V = v(xdut.xcore.s2p)
+Bs2n ds2n 0 V = v(xdut.xcore.s2n)
+Bs3p ds3p 0 V = v(outp)
+Bs3n ds3n 0 V = v(outn)
+Vl1p ds1p l1p 0
+Vl1n ds1n l1n 0
+Vt1p ds1p t1p 0
+Vt1n ds1n t1n 0
+Vl2p ds2p l2p 0
+Vl2n ds2n l2n 0
+Vl3p ds3p l3p 0
+Vl3n ds3n l3n 0
+XSL1P l1p svcp vdd vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
+XSL1N l1n svcp vdd vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
+XST1P t1p strim vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+XST1N t1n strim vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+XSL2P l2p svcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XSL2N l2n svcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XSL3P l3p svcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XSL3N l3n svcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+Bts1pa dts1pa 0 V = v(xdut.xcore.xs1_spa)
+Vts1pa dts1pa tts1pa 0
+XTS1PA tts1pa snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts1na dts1na 0 V = v(xdut.xcore.xs1_sna)
+Vts1na dts1na tts1na 0
+XTS1NA tts1na snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts1pb dts1pb 0 V = v(xdut.xcore.xs1_spb)
+Vts1pb dts1pb tts1pb 0
+XTS1PB tts1pb snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts1nb dts1nb 0 V = v(xdut.xcore.xs1_snb)
+Vts1nb dts1nb tts1nb 0
+XTS1NB tts1nb snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts2ap dts2ap 0 V = v(xdut.xcore.xs2a_sp)
+Vts2ap dts2ap tts2ap 0
+XTS2AP tts2ap snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts2an dts2an 0 V = v(xdut.xcore.xs2a_sn)
+Vts2an dts2an tts2an 0
+XTS2AN tts2an snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts2bp dts2bp 0 V = v(xdut.xcore.xs2b_sp)
+Vts2bp dts2bp tts2bp 0
+XTS2BP tts2bp snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts2bn dts2bn 0 V = v(xdut.xcore.xs2b_sn)
+Vts2bn dts2bn tts2bn 0
+XTS2BN tts2bn snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts3ap dts3ap 0 V = v(xdut.xcore.xs3a_sp)
+Vts3ap dts3ap tts3ap 0
+XTS3AP tts3ap snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts3an dts3an 0 V = v(xdut.xcore.xs3a_sn)
+Vts3an dts3an tts3an 0
+XTS3AN tts3an snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts3bp dts3bp 0 V = v(xdut.xcore.xs3b_sp)
+Vts3bp dts3bp tts3bp 0
+XTS3BP tts3bp snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts3bn dts3bn 0 V = v(xdut.xcore.xs3b_sn)
+Vts3bn dts3bn tts3bn 0
+XTS3BN tts3bn snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts3cp dts3cp 0 V = v(xdut.xcore.xs3c_sp)
+Vts3cp dts3cp tts3cp 0
+XTS3CP tts3cp snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts3cn dts3cn 0 V = v(xdut.xcore.xs3c_sn)
+Vts3cn dts3cn tts3cn 0
+XTS3CN tts3cn snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts3dp dts3dp 0 V = v(xdut.xcore.xs3d_sp)
+Vts3dp dts3dp tts3dp 0
+XTS3DP tts3dp snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+Bts3dn dts3dn 0 V = v(xdut.xcore.xs3d_sn)
+Vts3dn dts3dn tts3dn 0
+XTS3DN tts3dn snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
+
 .control
-save xdut.xcore.xs1.spa xdut.xcore.xs1.sna xdut.xcore.xs1.spb xdut.xcore.xs1.snb xdut.xcore.xs1.sf xdut.xcore.xs2a.sp xdut.xcore.xs2a.sn xdut.xcore.xs2b.sp xdut.xcore.xs2b.sn xdut.xcore.xs3a.sp xdut.xcore.xs3a.sn xdut.xcore.xs3b.sp xdut.xcore.xs3b.sn xdut.xcore.xs3c.sp xdut.xcore.xs3c.sn xdut.xcore.xs3d.sp xdut.xcore.xs3d.sn xdut.vcp xdut.vcn vdd outp outn ratio
-save @n.xdut.xcore.xs1.xm7.nsg13_lv_pmos[ids] @n.xdut.xcore.xs1.xm8.nsg13_lv_pmos[ids] @n.xdut.xcore.xs1.xm7t.nsg13_lv_pmos[ids] @n.xdut.xcore.xs1.xm8t.nsg13_lv_pmos[ids]
-save @n.xdut.xcore.xs1.xm3a.nsg13_lv_nmos[ids] @n.xdut.xcore.xs1.xm4a.nsg13_lv_nmos[ids] @n.xdut.xcore.xs1.xm3b.nsg13_lv_nmos[ids] @n.xdut.xcore.xs1.xm4b.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xs2a.xm7.nsg13_lv_pmos[ids] @n.xdut.xcore.xs2a.xm8.nsg13_lv_pmos[ids] @n.xdut.xcore.xs2a.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xs2a.xm4.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xs2b.xm7.nsg13_lv_pmos[ids] @n.xdut.xcore.xs2b.xm8.nsg13_lv_pmos[ids] @n.xdut.xcore.xs2b.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xs2b.xm4.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xs3a.xm7.nsg13_lv_pmos[ids] @n.xdut.xcore.xs3a.xm8.nsg13_lv_pmos[ids] @n.xdut.xcore.xs3a.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xs3a.xm4.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xs3b.xm7.nsg13_lv_pmos[ids] @n.xdut.xcore.xs3b.xm8.nsg13_lv_pmos[ids] @n.xdut.xcore.xs3b.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xs3b.xm4.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xs3c.xm7.nsg13_lv_pmos[ids] @n.xdut.xcore.xs3c.xm8.nsg13_lv_pmos[ids] @n.xdut.xcore.xs3c.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xs3c.xm4.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xs3d.xm7.nsg13_lv_pmos[ids] @n.xdut.xcore.xs3d.xm8.nsg13_lv_pmos[ids] @n.xdut.xcore.xs3d.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xs3d.xm4.nsg13_lv_nmos[ids]
+save xdut.xcore.xs1_spa xdut.xcore.xs1_sna xdut.xcore.xs1_spb xdut.xcore.xs1_snb xdut.xcore.xs1_sf xdut.xcore.xs2a_sp xdut.xcore.xs2a_sn xdut.xcore.xs2b_sp xdut.xcore.xs2b_sn xdut.xcore.xs3a_sp xdut.xcore.xs3a_sn xdut.xcore.xs3b_sp xdut.xcore.xs3b_sn xdut.xcore.xs3c_sp xdut.xcore.xs3c_sn xdut.xcore.xs3d_sp xdut.xcore.xs3d_sn xdut.vcp xdut.vcn vdd outp outn ratio
+save i(vl1p) i(vl1n) i(vt1p) i(vt1n) i(vl2p) i(vl2n) i(vl3p) i(vl3n) i(vts1pa) i(vts1na) i(vts1pb) i(vts1nb) i(vts2ap) i(vts2an) i(vts2bp) i(vts2bn) i(vts3ap) i(vts3an) i(vts3bp) i(vts3bn) i(vts3cp) i(vts3cn) i(vts3dp) i(vts3dn)
 * A step just under 1/240 puts 0.1 and 0.9 V (scaled) on the grid and keeps the end at vdd.
 dc Vratio 0 1 0.004166666666
 let top = v(vdd)[0]
 
 * smallest tail drain-source voltage over the sweep
-let tail = vecmin(v(xdut.xcore.xs1.spa))
-let tail = min(tail, vecmin(v(xdut.xcore.xs1.sna)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs1.spb)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs1.snb)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs1.sf)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs2a.sp)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs2a.sn)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs2b.sp)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs2b.sn)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs3a.sp)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs3a.sn)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs3b.sp)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs3b.sn)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs3c.sp)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs3c.sn)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs3d.sp)))
-let tail = min(tail, vecmin(v(xdut.xcore.xs3d.sn)))
+let tail = vecmin(v(xdut.xcore.xs1_spa))
+let tail = min(tail, vecmin(v(xdut.xcore.xs1_sna)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs1_spb)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs1_snb)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs1_sf)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs2a_sp)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs2a_sn)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs2b_sp)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs2b_sn)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs3a_sp)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs3a_sn)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs3b_sp)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs3b_sn)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs3c_sp)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs3c_sn)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs3d_sp)))
+let tail = min(tail, vecmin(v(xdut.xcore.xs3d_sn)))
 let tail_vds_mv = tail * 1000
 echo "tail_vds_mv = $&tail_vds_mv"
 
@@ -89,21 +160,22 @@ end
 echo "headroom: control range at sweep points $&range_start to $&range_end"
 
 * load current against tail current, every cell
-* PSP gives ids positive for both types in normal operation, so a reversed load lowers the share.
-let load_s1 = @n.xdut.xcore.xs1.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs1.xm8.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs1.xm7t.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs1.xm8t.nsg13_lv_pmos[ids]
-let tail_s1 = @n.xdut.xcore.xs1.xm3a.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs1.xm4a.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs1.xm3b.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs1.xm4b.nsg13_lv_nmos[ids]
-let load_s2a = @n.xdut.xcore.xs2a.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs2a.xm8.nsg13_lv_pmos[ids]
-let tail_s2a = @n.xdut.xcore.xs2a.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs2a.xm4.nsg13_lv_nmos[ids]
-let load_s2b = @n.xdut.xcore.xs2b.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs2b.xm8.nsg13_lv_pmos[ids]
-let tail_s2b = @n.xdut.xcore.xs2b.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs2b.xm4.nsg13_lv_nmos[ids]
-let load_s3a = @n.xdut.xcore.xs3a.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs3a.xm8.nsg13_lv_pmos[ids]
-let tail_s3a = @n.xdut.xcore.xs3a.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs3a.xm4.nsg13_lv_nmos[ids]
-let load_s3b = @n.xdut.xcore.xs3b.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs3b.xm8.nsg13_lv_pmos[ids]
-let tail_s3b = @n.xdut.xcore.xs3b.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs3b.xm4.nsg13_lv_nmos[ids]
-let load_s3c = @n.xdut.xcore.xs3c.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs3c.xm8.nsg13_lv_pmos[ids]
-let tail_s3c = @n.xdut.xcore.xs3c.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs3c.xm4.nsg13_lv_nmos[ids]
-let load_s3d = @n.xdut.xcore.xs3d.xm7.nsg13_lv_pmos[ids] + @n.xdut.xcore.xs3d.xm8.nsg13_lv_pmos[ids]
-let tail_s3d = @n.xdut.xcore.xs3d.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xs3d.xm4.nsg13_lv_nmos[ids]
+* Each source's current runs from its sense copy's drain into the drain voltage, so the copies'
+* currents flow into the bench's zero-volt sources as negative branch currents for the PMOS.
+let load_s1 = -(i(vl1p) + i(vl1n) + i(vt1p) + i(vt1n))
+let tail_s1 = i(vts1pa) + i(vts1na) + i(vts1pb) + i(vts1nb)
+let load_s2a = -(i(vl2p) + i(vl2n))
+let tail_s2a = i(vts2ap) + i(vts2an)
+let load_s2b = -(i(vl2p) + i(vl2n))
+let tail_s2b = i(vts2bp) + i(vts2bn)
+let load_s3a = -(i(vl3p) + i(vl3n))
+let tail_s3a = i(vts3ap) + i(vts3an)
+let load_s3b = -(i(vl3p) + i(vl3n))
+let tail_s3b = i(vts3bp) + i(vts3bn)
+let load_s3c = -(i(vl3p) + i(vl3n))
+let tail_s3c = i(vts3cp) + i(vts3cn)
+let load_s3d = -(i(vl3p) + i(vl3n))
+let tail_s3d = i(vts3dp) + i(vts3dn)
 let share_s1 = 100 * load_s1 / tail_s1
 let balance_s1 = vecmin(share_s1[$&range_start,$&range_end])
 let share_s2a = 100 * load_s2a / tail_s2a
