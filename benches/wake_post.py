@@ -15,9 +15,16 @@ ENABLE_S = 100.1e-9
 
 
 def main():
+    # Take the record and its last enable edge, the wake bench's unless given
+    record, enable_s = "wake.dat", ENABLE_S
+    if len(sys.argv) == 3:
+        record, enable_s = sys.argv[1], float(sys.argv[2])
+    elif len(sys.argv) != 1:
+        raise SystemExit("usage: wake_post.py [RECORD ENABLE_S]")
+
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    table = read_table(folder / "wake.dat")
-    result = wake_time(table["time"], table["vin_diff"], table["vout_diff"], TONE_HZ, ENABLE_S)
+    table = read_table(folder / record)
+    result = wake_time(table["time"], table["vin_diff"], table["vout_diff"], TONE_HZ, enable_s)
     print(f"wake: final gain {result['final_gain_db']:.2f} dB, "
           f"offset {result['final_offset_v'] * 1e3:.2f} mV, "
           f"drift {result['drift_db']:.3f} dB over the last 0.5 us")
