@@ -36,6 +36,10 @@ Ipservo 0 vcp_rcv DC 0 AC 0
 Vpvcn vcn vcn_rcv DC 0 AC 0
 Ipvcn 0 vcn_rcv DC 0 AC 0
 
+* S1 common-mode probe
+Vptrim trim trim_rcv DC 0 AC 0
+Iptrim 0 trim_rcv DC 0 AC 0
+
 * offset-loop common-mode probe
 Vpcm cm_drv cm_rcv DC 0 AC 0
 Ipcm 0 cm_rcv DC 0 AC 0
@@ -49,7 +53,7 @@ Ipfbn 0 fbn DC 0 AC 0
 .control
 set wr_singlescale
 set wr_vecnames
-save vcn vcn_rcv vpvcn#branch vcp vcp_rcv cm_drv cm_rcv fbp_drv fbn_drv fbp fbn vpservo#branch vpcm#branch vpfbp#branch
+save vcn vcn_rcv vpvcn#branch vcp vcp_rcv trim trim_rcv vptrim#branch cm_drv cm_rcv fbp_drv fbn_drv fbp fbn vpservo#branch vpcm#branch vpfbp#branch
 
 * servo loop at both ends of the control range, voltage then current injection
 foreach level 0 1
@@ -97,6 +101,29 @@ foreach level 0 1
   alter @ipvcn[acmag] = 0
 end
 alter Vratio dc = 0.75
+
+* S1 common-mode loop at both ends of the control range
+foreach level 0 1
+  set tag = high
+  if $level = 0
+    alter Vratio dc = 0.0833
+    set tag = low
+  end
+  alter @vptrim[acmag] = 1
+  ac dec 20 10 10g
+  let v_drv = v(trim)
+  let v_rcv = v(trim_rcv)
+  wrdata loop_trim_{$tag}_v.dat v_drv v_rcv
+  destroy
+  alter @vptrim[acmag] = 0
+  alter @iptrim[acmag] = 1
+  ac dec 20 10 10g
+  let i_probe = i(vptrim)
+  wrdata loop_trim_{$tag}_i.dat i_probe
+  destroy
+  alter @iptrim[acmag] = 0
+  alter Vratio dc = 0.75
+end
 
 * offset loop in both modes
 foreach mode 0 1

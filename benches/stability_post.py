@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from vga_measure.dataio import read_table  # noqa: E402
 from vga_measure.loop import loop_gain_double_injection, phase_margin  # noqa: E402
 
-LOOPS = ("servo_low", "servo_high", "vcn_low", "vcn_mid", "cm_released", "cm_fast", "offset_released", "offset_fast")
+LOOPS = ("servo_low", "servo_high", "vcn_low", "vcn_mid", "trim_low", "trim_high",
+         "cm_released", "cm_fast", "offset_released", "offset_fast")
 
 
 def loop_figures(folder, name):

@@ -2,7 +2,9 @@
 .subckt vga_ctrl vctrl vcn vcn_rcv vcp vcp_rcv vcm en nbias pbias vdd vss
 
 * enable inverter
+* minimum logic devices, PMOS twice as wide
 XMEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* minimum logic device
 XMEN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * supply divider, V_hi/4 = 3/16 vdd
@@ -35,121 +37,184 @@ XRC5 c4 c5 vss rppd w=0.5u l=96u b=0
 XRC6 c5 vca vss rppd w=0.5u l=96u b=0
 XRC7 vca c7 vss rppd w=0.5u l=96u b=0
 XRC8 c7 csw vss rppd w=0.5u l=96u b=0
+* switch resistance under 1% of a unit
 XMSC csw en vss vss sg13_lv_nmos w=4u l=0.13u
 
 * tail current I_T = (V_hi/4) / R_T, proportional to vdd/R
+* OTA tail switch, drops about 1 mV at 2 uA
+XMST ttv enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 * OTA tail, 2 uA at pbias's 0.5 uA/um
-XMTT tt pbias vdd vdd sg13_lv_pmos w=4u l=1u
+XMTT tt pbias ttv vdd sg13_lv_pmos w=4u l=1u
 * 0.25 uA/um at L=1u, near weak inversion at an input of 0.22 V
 XMI1 m1t vha tt vdd sg13_lv_pmos w=4u l=1u
+* matched to XMI1
 XMI2 gpass xt tt vdd sg13_lv_pmos w=4u l=1u
+* 0.5 uA/um at L=1u
 XML1 m1t m1t vss vss sg13_lv_nmos w=2u l=1u
+* matched to XML1
 XML2 gpass m1t vss vss sg13_lv_nmos w=2u l=1u
 * wide pass device keeps its gate low enough for the PMOS-input OTA
 XMPS pt gpass xt vss sg13_lv_nmos w=20u l=1u ng=2
+* R_T sets I_T near 6.4 uA at tt
 XRT xt vss vss rppd w=1u l=132u b=0
+* 150 fF sets the OTA's dominant pole against the pass device's gate
 XCT gpass vss cap_cmim w=10u l=10u
-* 1.6 uA/um at L=1u, two fingers feed the two tails
-XMPT pt pt vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-XMTA sa pt vdd vdd sg13_lv_pmos w=2u l=1u
-XMTB sb pt vdd vdd sg13_lv_pmos w=2u l=1u
+* L=6u at the tails' density, four 6 um fingers, two for each tail
+XMPT pt pt vdd vdd sg13_lv_pmos w=24u l=6u ng=4
+* 72 um2 holds the split of I_T to 2% of I_b
+XMTA sa pt vdd vdd sg13_lv_pmos w=12u l=6u ng=2
+* matched to XMTA
+XMTB sb pt vdd vdd sg13_lv_pmos w=12u l=6u ng=2
 
 * degenerated pair, vctrl side gives I_a, V_hi side gives I_b
 * 0.08 uA/um at L=1u at the knee, near weak inversion; 10u fingers stay inside the model's range
 XMPA da vca sa vdd sg13_lv_pmos w=40u l=1u ng=4
+* matched to XMPA
 XMPB db vha sb vdd sg13_lv_pmos w=40u l=1u ng=4
 * R_deg sets m = 2 (V_hi - vctrl)/(4 R_deg I_T)
 XRDG sa sb vss rppd w=0.5u l=185u b=0
 
 * pair mirrors, one finger in eight to the converter
-* 0.1 uA/um at L=1u keeps the diodes near 0.2 V, below the pair's drain limit
-XMNA da da vss vss sg13_lv_nmos w=40u l=1u ng=8
-XMNB db db vss vss sg13_lv_nmos w=40u l=1u ng=8
-XMSA ga da vss vss sg13_lv_nmos w=5u l=1u
-XMSB gb db vss vss sg13_lv_nmos w=5u l=1u
-* cascodes give both sinks the same drain voltage, so I_a/8 - I_b/8 is exact at the knee
+* W/L of 9 keeps the diode above 4 phi_t at ff_hot and below the pair's drain limit at ss_cold
+XMNA da da vss vss sg13_lv_nmos w=72u l=8u ng=8
+* matched to XMNA
+XMNB db db vss vss sg13_lv_nmos w=72u l=8u ng=8
+* one finger of XMNA, 72 um2 for 2% of I_b at the knee
+XMSA ga da vss vss sg13_lv_nmos w=9u l=8u
+* one finger of XMNB
+XMSB gb db vss vss sg13_lv_nmos w=9u l=8u
+* cascode at the diodes' density, so both sinks sit at the same drain voltage at the knee
 XMCA d2 vcas ga vss sg13_lv_nmos w=5u l=0.5u
+* matched to XMCA
 XMCB g1 vcas gb vss sg13_lv_nmos w=5u l=0.5u
 
-* cascode bias, sinks at about the diodes' drain voltage
-XMVB vcas pbias vdd vdd sg13_lv_pmos w=2u l=1u
-XMVD vcas vcas vss vss sg13_lv_nmos w=1u l=2u
+* cascode bias
+* The bias is a stack of a sink copy and a cascode copy, so each sink's drain sits near its
+* diode's gate at every corner. A single diode left the sinks up to 190 mV below the diodes
+* at ss_cold and 60 mV above at ff_hot, which bent the law by up to 1 dB.
+* bias switch, drops about 1 mV at 1 uA
+XMVS vbs enb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* 1 uA at pbias's 0.5 uA/um
+XMVB vcas pbias vbs vdd sg13_lv_pmos w=2u l=1u
+* two cascode fingers at about their density at the knee
+XMVD vcas vcas vb vss sg13_lv_nmos w=10u l=0.5u ng=2
+* two sink fingers at about their density at the knee
+XMVE vb vb vss vss sg13_lv_nmos w=18u l=8u ng=2
 
 * exponential converter, I_out = I_0 (I_a - I_b)/I_b
-* reference devices at 0.025 uA/um at L=1u, weak inversion
-XMP1 g1 g1 vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMP3 g3 g3 vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-* I_b/8 into d2, which leaves I_a/8 - I_b/8 for P2
-XMP1B d2 g1 vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-* source-coupled devices about 17 times stronger, so vdd - V(aa) = phi_t ln(17 I_b/(I_a - I_b)) stays positive
-XMP2 e2 g1 aa vdd sg13_lv_pmos w=160u l=0.5u ng=16
-* diode in P2's drain, so the excess I_b/8 above V_hi cannot flow back through P2 into the output
-XMK e2 e2 d2 vss sg13_lv_nmos w=4u l=0.5u
+* 0.012 uA/um at L=2u, weak inversion; 72 um2 for 2% of I_b at the knee
+XMP1 g1 g1 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+* I_0/32 reference, sized as XMP1 so the pair ratio cancels
+XMP3 g3 g3 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+* I_b/8 into d2, which leaves I_a/8 - I_b/8 for P2; matched to XMP1
+XMP1B d2 g1 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+* 18 times XMP1's W/L, so vdd - V(aa) = phi_t ln(18 I_b/(I_a - I_b)) stays positive
+XMP2 d2 g1 aa vdd sg13_lv_pmos w=160u l=0.5u ng=16
+* matched to XMP2
 XMP4 outc g3 aa vdd sg13_lv_pmos w=160u l=0.5u ng=16
-* feed of aa, in triode within 70 mV of vdd at the low-gain end
+* feed of aa, in triode within 40 mV of vdd at the low-gain end
 XMPF aa d2 vdd vdd sg13_lv_pmos w=4u l=1u
-* 0.5 uA of standing feed keeps d2 a blocking diode drop below P2's drain near the knee
-XMSX aa nbias vss vss sg13_lv_nmos w=1.5u l=2u
+* top-of-range clamp
+* Above V_hi the excess I_b/8 flows from d2 into aa here instead of charging d2 to vdd, so d2
+* stays at its working level and aa stops about 0.35 V below vdd with P4 off. Leaving d2 to
+* wind up cost 0.85 us after a step down from the top. L=1u keeps its leakage into d2 under 1 nA.
+XMCL d2 d2 aa vss sg13_lv_nmos w=2u l=1u
+* standing sink switch, drops about 1 mV
+XMSXS sxs en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 0.5 uA of standing feed keeps MPF conducting at the knee
+XMSX aa nbias sxs vss sg13_lv_nmos w=1.5u l=2u
+* 24 fF on d2 against coupling from the supply
 XC2 d2 vdd cap_cmim w=4u l=4u
 * Miller capacitor across the feed. Near the knee P2 and P4 carry almost nothing, so aa has no
 * conductance and the d2-aa loop would be two integrators. The capacitor makes MPF a diode at aa.
 XCM d2 aa cap_cmim w=8u l=8u
-* I_0/32, about 0.48 uA at tt, a little above phi_t/(32 R_par) for the loads' moderate inversion
-XMS0 g3 nbias vss vss sg13_lv_nmos w=1.4u l=4u
+* reference sink switch, drops under 1 mV
+XMS0S s0s en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* I_0/32, about 0.46 uA at tt, a little above phi_t/(32 R_par) for the loads' moderate inversion
+XMS0 g3 nbias s0s vss sg13_lv_nmos w=1.4u l=4u
 
 * output mirror to the replica load, gain of 4 to I_N/8
-* 0.4 uA/um at L=2u at the largest current; small long devices keep the hot leakage above V_hi near 10 nA
 * low-voltage cascode input, so the diode and the sink see the same drain voltage
 XMCN outc vcas no vss sg13_lv_nmos w=1u l=0.5u
+* 0.4 uA/um at L=2u at the largest current; small long devices keep the hot leakage above V_hi near 10 nA
 XMNO no outc vss vss sg13_lv_nmos w=1u l=2u
+* four fingers of XMNO
 XMSO so outc vss vss sg13_lv_nmos w=4u l=2u ng=4
+* four fingers of XMCN
 XMCO s3 vcas so vss sg13_lv_nmos w=4u l=0.5u ng=4
 
-* replica NMOS load, one eighth of 48u/0.26u, drain at vdd as in the cells
+* replica NMOS load
+* one eighth of 48u/0.26u, drain at vdd as in the cells
 * Every gate inside the block that vcn feeds back to is on vcn_rcv, so the vcn loop can be broken at that pin.
 XMR3 vdd vcn_rcv s3 vss sg13_lv_nmos w=6u l=0.26u
 
 * common-mode reference, V_CM = vdd - VGS(I_N,max/8) - 50 mV
+* sized as the replica load
 XMRF vdd vdd rf vss sg13_lv_nmos w=6u l=0.26u
+* drops the 50 mV margin at I_N,max/8
 XRCM rf vcm vss rppd w=1u l=37u b=0
+* reference sink switch, nine times XMS0S
+XMSFS sfs en vss vss sg13_lv_nmos w=4.5u l=0.13u
 * nine copies of the I_0/32 device give I_N/8 near vctrl = 0, so the reference tracks the converter at every corner
-XMSF vcm nbias vss vss sg13_lv_nmos w=12.6u l=4u ng=9
+XMSF vcm nbias sfs vss sg13_lv_nmos w=12.6u l=4u ng=9
 
 * replica half-cell at one half, same finger widths as the cell
 * R_L doubled behind a switch of half the width, so the switch drops what the cells' do
 XSLR rlr enb vdd vdd sg13_lv_pmos w=5u l=0.13u
 XRL1 rlr rl1 vss rppd w=1u l=54.2u b=0
+* second half of the doubled R_L
 XRL2 rl1 outr vss rppd w=1u l=54.2u b=0
+* half of a cell's PMOS load
 XMPR outr vcp_rcv vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+* half of a cell's NMOS load
 XMNR vdd vcn_rcv outr vss sg13_lv_nmos w=24u l=0.26u ng=4
 * input device as a diode, so the tail sees the cells' drain voltage
 XMDR outr outr tr vss sg13_lv_nmos w=11u l=0.35u ng=2
+* half of a cell's tail
 XMTR tr nbias vss vss sg13_lv_nmos w=55u l=1u ng=5
 
 * servo amplifier, outr against V_CM, drives vcp
 * two stages, so vcp can sit below the inputs' common mode at the fast corner
-XMTP tp nbias vss vss sg13_lv_nmos w=8u l=1u
+* tail switch, drops under 2 mV at 8 uA
+XMTPS tps en vss vss sg13_lv_nmos w=2u l=0.13u
+* 8 uA at nbias's 1 uA/um
+XMTP tp nbias tps vss sg13_lv_nmos w=8u l=1u
 * 2 uA/um at L=2u, strong enough inversion that 8 uA slews the Miller capacitor at wake-up without raising gm
 XMA1 ap vcm tp vss sg13_lv_nmos w=2u l=2u
+* matched to XMA1
 XMA2 oa outr tp vss sg13_lv_nmos w=2u l=2u
+* 0.25 uA/um at L=1u
 XMAL1 ap ap vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+* matched to XMAL1
 XMAL2 oa ap vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-* output stage, 8 uA at the loads' density
-XMAO vcp oa vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-XMAS vcp nbias vss vss sg13_lv_nmos w=8u l=1u
-* Miller capacitor with a nulling resistor, about 1/gm of the output stage
-XCA oa za cap_cmim w=36u l=36u
-XRA za vcp vss rppd w=0.5u l=15u b=0
+* output stage
+* 24 uA, three times the first build's, keeps the output pole above the loop's crossing with
+* about 2.8 pF of PMOS-load gates on vcp
+XMAO vcp oa vdd vdd sg13_lv_pmos w=96u l=1u ng=12
+* sink switch, drops under 3 mV at 24 uA
+XMASS ass en vss vss sg13_lv_nmos w=4u l=0.13u
+* 24 uA at nbias's 1 uA/um
+XMAS vcp nbias ass vss sg13_lv_nmos w=24u l=1u ng=3
+* Miller capacitor, about 5 pF, with a nulling resistor a little above 1/gm of the output stage
+XCA oa za cap_cmim w=60u l=60u
+XRA za vcp vss rppd w=0.5u l=10u b=0
 
 * vcn amplifier, s3 against outr
-XMTN tn nbias vss vss sg13_lv_nmos w=10u l=1u
+* tail switch, drops under 3 mV at 10 uA
+XMTNS tns en vss vss sg13_lv_nmos w=2u l=0.13u
+* 10 uA at nbias's 1 uA/um
+XMTN tn nbias tns vss sg13_lv_nmos w=10u l=1u
 * 1.3 uA/um at L=2u, for slew at wake-up
 XMB1 bp s3 tn vss sg13_lv_nmos w=4u l=2u
+* matched to XMB1
 XMB2 o1 outr tn vss sg13_lv_nmos w=4u l=2u
+* 0.25 uA/um at L=0.5u
 XMBL1 bp bp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+* matched to XMBL1
 XMBL2 o1 bp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 * output stage, reaches within 45 mV of vdd in triode
 XMO2 vcn o1 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
+* 8 uA at nbias's 1 uA/um
 XMO3 vcn nbias vss vss sg13_lv_nmos w=8u l=1u
 * Miller capacitor with a nulling resistor
 XCC o1 cz cap_cmim w=28u l=28u
@@ -158,40 +223,94 @@ XRZ cz vcn vss rppd w=0.5u l=29u b=0
 XCF vcn_rcv s3 cap_cmim w=12u l=12u
 
 * wake-up pull on g1 and g3
-* The 0.4 uA sinks alone take about 1 us to bring the 160 um gates down from vdd. Each sense device
+* The sinks alone take about 1 us to bring the 160 um gates down from vdd. Each sense device
 * copies its diode, so its drain rises past the 0.17 uA sink once the gate is within about 30 mV of
 * its level, and the pull then stops by itself.
-XMK1 k1 g1 vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMK3 k3 g3 vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+* copy of XMP1
+XMK1 k1 g1 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+* copy of XMP3
+XMK3 k3 g3 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+* 0.17 uA at L=4u, the sense threshold
 XMJ1 k1 nbias vss vss sg13_lv_nmos w=0.5u l=4u
+* as XMJ1
 XMJ3 k3 nbias vss vss sg13_lv_nmos w=0.5u l=4u
+
 * invert the sense
+* minimum logic device
 XMQ1 q1 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* minimum logic device
 XMQ3 q3 k3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMG1 q1 nbias vss vss sg13_lv_nmos w=0.5u l=4u
-XMG3 q3 nbias vss vss sg13_lv_nmos w=0.5u l=4u
+* inverter sink switch
+XMG1S g1s en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 0.17 uA pull-down of the inverter
+XMG1 q1 nbias g1s vss sg13_lv_nmos w=0.5u l=4u
+* inverter sink switch
+XMG3S g3s en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* as XMG1
+XMG3 q3 nbias g3s vss sg13_lv_nmos w=0.5u l=4u
+
+* pulls
+* Two stacked 1u/2u switches each. One 1u/0.5u switch leaked 12 nA into g1 at ff_hot, which
+* moved the knee down by about 40 mV.
+XMW1 g1 q1 v1 vss sg13_lv_nmos w=1u l=2u
+* lower half of the stack
+XMV1 v1 q1 w1 vss sg13_lv_nmos w=1u l=2u
+* as XMW1
+XMW3 g3 q3 v3 vss sg13_lv_nmos w=1u l=2u
+* as XMV1
+XMV3 v3 q3 w3 vss sg13_lv_nmos w=1u l=2u
 * 4 uA pulls, ten times the diodes' sinks
-XMW1 g1 q1 w1 vss sg13_lv_nmos w=1u l=0.5u
-XMW3 g3 q3 w3 vss sg13_lv_nmos w=1u l=0.5u
-XMX1 w1 nbias vss vss sg13_lv_nmos w=4u l=1u
-XMX3 w3 nbias vss vss sg13_lv_nmos w=4u l=1u
+XMX1 w1 nbias x1s vss sg13_lv_nmos w=4u l=1u
+* pull switch
+XMX1S x1s en vss vss sg13_lv_nmos w=1u l=0.13u
+* as XMX1
+XMX3 w3 nbias x3s vss sg13_lv_nmos w=4u l=1u
+* pull switch
+XMX3S x3s en vss vss sg13_lv_nmos w=1u l=0.13u
 
 * power-down pulls
+* minimum pull, pass gate to vss
 XMD1 gpass enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* minimum pull, pair diode to vss
 XMD2 da enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* minimum pull, pair diode to vss
 XMD3 db enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* minimum pull, output mirror to vss
 XMD4 outc enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* minimum pull, cascode bias to vss
 XMD5 vcas enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMD6 vcn enb vss vss sg13_lv_nmos w=1u l=0.13u
+* minimum pull, sense node to vss
 XMD7 k1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* minimum pull, sense node to vss
 XMD8 k3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* twice the minimum for the cells' load gates on vcn
+XMD6 vcn enb vss vss sg13_lv_nmos w=1u l=0.13u
+* minimum pull, tail mirror to vdd
 XMU1 pt en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMU2 g1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMU8 g3 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMU3 d2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* L=0.5u keeps the pull's leakage into the converter gate small at ff_hot
+XMU2 g1 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+* as XMU2
+XMU8 g3 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+* minimum pull, servo mirror to vdd
 XMU4 ap en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* minimum pull, servo first stage to vdd
 XMU9 oa en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMU5 vcp en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* minimum pull, vcn amplifier mirror to vdd
 XMU6 bp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* minimum pull, vcn amplifier first stage to vdd
 XMU7 o1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* twice the minimum for the cells' load gates on vcp
+XMU5 vcp en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* converter start point
+* d2 is held at vss and aa at vdd, so at enable MPF is already on and P2 charges d2 to its level
+* as soon as g1 comes down. Starting from d2 at vdd left vcn at its maximum-gain value for 0.9 us.
+* Each pull is two stacked devices, so its leakage into d2 or aa stays near 2 nA at ff_hot.
+XMD9 d2 enb d2s vss sg13_lv_nmos w=0.5u l=2u
+* lower half of the stack
+XMD10 d2s enb vss vss sg13_lv_nmos w=0.5u l=2u
+* as XMD9
+XMU10 aa en aas vdd sg13_lv_pmos w=0.5u l=0.5u
+* upper half of the stack
+XMU11 aas en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 .ends vga_ctrl
