@@ -74,19 +74,19 @@ XMPB db vha sb vdd sg13_lv_pmos w=40u l=1u ng=4
 * R_deg sets m = 2 (V_hi - vctrl)/(4 R_deg I_T)
 XRDG sa sb vss rppd w=0.5u l=185u b=0
 
-* pair mirrors, one finger in eight to the converter
-* W/L of 9 keeps the diode above 4 phi_t at ff_hot and below the pair's drain limit at ss_cold
-XMNA da da vss vss sg13_lv_nmos w=72u l=8u ng=8
+* pair mirrors, two fingers in eight to the converter
+* W/L of 4 keeps the diode above 4 phi_t at ff_hot and below the pair's drain limit at ss_cold
+XMNA da da vss vss sg13_lv_nmos w=48u l=12u ng=8
 * matched to XMNA
-XMNB db db vss vss sg13_lv_nmos w=72u l=8u ng=8
-* one finger of XMNA, 72 um2 for 2% of I_b at the knee
-XMSA ga da vss vss sg13_lv_nmos w=9u l=8u
-* one finger of XMNB
-XMSB gb db vss vss sg13_lv_nmos w=9u l=8u
+XMNB db db vss vss sg13_lv_nmos w=48u l=12u ng=8
+* two fingers of XMNA, 144 um2 for about 1% of I_b at the knee
+XMSA ga da vss vss sg13_lv_nmos w=12u l=12u ng=2
+* two fingers of XMNB
+XMSB gb db vss vss sg13_lv_nmos w=12u l=12u ng=2
 * cascode at the diodes' density, so both sinks sit at the same drain voltage at the knee
-XMCA d2 vcas ga vss sg13_lv_nmos w=5u l=0.5u
+XMCA d2 vcas ga vss sg13_lv_nmos w=10u l=0.5u ng=2
 * matched to XMCA
-XMCB g1 vcas gb vss sg13_lv_nmos w=5u l=0.5u
+XMCB g1 vcas gb vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * cascode bias
 * The bias is a stack of a sink copy and a cascode copy, so each sink's drain sits near its
@@ -96,26 +96,26 @@ XMCB g1 vcas gb vss sg13_lv_nmos w=5u l=0.5u
 XMVS vbs enb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * 1 uA at pbias's 0.5 uA/um
 XMVB vcas pbias vbs vdd sg13_lv_pmos w=2u l=1u
-* two cascode fingers at about their density at the knee
+* copy of XMCA at about its density at the knee
 XMVD vcas vcas vb vss sg13_lv_nmos w=10u l=0.5u ng=2
-* two sink fingers at about their density at the knee
-XMVE vb vb vss vss sg13_lv_nmos w=18u l=8u ng=2
+* copy of XMSA at about its density at the knee
+XMVE vb vb vss vss sg13_lv_nmos w=12u l=12u ng=2
 
 * exponential converter, I_out = I_0 (I_a - I_b)/I_b
-* 0.012 uA/um at L=2u, weak inversion; 72 um2 for 2% of I_b at the knee
-XMP1 g1 g1 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
-* I_0/32 reference, sized as XMP1 so the pair ratio cancels
-XMP3 g3 g3 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
-* I_b/8 into d2, which leaves I_a/8 - I_b/8 for P2; matched to XMP1
-XMP1B d2 g1 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
-* 18 times XMP1's W/L, so vdd - V(aa) = phi_t ln(18 I_b/(I_a - I_b)) stays positive
+* 0.022 uA/um at L=4u, weak inversion; 144 um2 for about 1% of I_b at the knee
+XMP1 g1 g1 vdd vdd sg13_lv_pmos w=36u l=4u ng=4
+* I_0/16 reference, sized as XMP1 so the pair ratio cancels
+XMP3 g3 g3 vdd vdd sg13_lv_pmos w=36u l=4u ng=4
+* I_b/4 into d2, which leaves I_a/4 - I_b/4 for P2; matched to XMP1
+XMP1B d2 g1 vdd vdd sg13_lv_pmos w=36u l=4u ng=4
+* 35 times XMP1's W/L, so vdd - V(aa) = n phi_t ln(35 I_b/(I_a - I_b)) stays above 50 mV
 XMP2 d2 g1 aa vdd sg13_lv_pmos w=160u l=0.5u ng=16
 * matched to XMP2
 XMP4 outc g3 aa vdd sg13_lv_pmos w=160u l=0.5u ng=16
-* feed of aa, in triode within 40 mV of vdd at the low-gain end
+* feed of aa, in triode within 60 mV of vdd at the low-gain end
 XMPF aa d2 vdd vdd sg13_lv_pmos w=4u l=1u
 * top-of-range clamp
-* Above V_hi the excess I_b/8 flows from d2 into aa here instead of charging d2 to vdd, so d2
+* Above V_hi the excess I_b/4 flows from d2 into aa here instead of charging d2 to vdd, so d2
 * stays at its working level and aa stops about 0.35 V below vdd with P4 off. Leaving d2 to
 * wind up cost 0.85 us after a step down from the top. L=1u keeps its leakage into d2 under 1 nA.
 XMCL d2 d2 aa vss sg13_lv_nmos w=2u l=1u
@@ -129,33 +129,34 @@ XC2 d2 vdd cap_cmim w=4u l=4u
 * conductance and the d2-aa loop would be two integrators. The capacitor makes MPF a diode at aa.
 XCM d2 aa cap_cmim w=8u l=8u
 * reference sink switch, drops under 1 mV
-XMS0S s0s en vss vss sg13_lv_nmos w=0.5u l=0.13u
-* I_0/32, about 0.46 uA at tt, a little above phi_t/(32 R_par) for the loads' moderate inversion
-XMS0 g3 nbias s0s vss sg13_lv_nmos w=1.4u l=4u
+XMS0S s0s en vss vss sg13_lv_nmos w=1u l=0.13u
+* I_0/16, about 0.9 uA at tt, a little above phi_t/(16 R_par) for the loads' moderate inversion
+XMS0 g3 nbias s0s vss sg13_lv_nmos w=2.8u l=4u ng=2
 
-* output mirror to the replica load, gain of 4 to I_N/8
+* output mirror to the replica load, gain of 8 to I_N/2
 * low-voltage cascode input, so the diode and the sink see the same drain voltage
-XMCN outc vcas no vss sg13_lv_nmos w=1u l=0.5u
-* 0.4 uA/um at L=2u at the largest current; small long devices keep the hot leakage above V_hi near 10 nA
-XMNO no outc vss vss sg13_lv_nmos w=1u l=2u
-* four fingers of XMNO
-XMSO so outc vss vss sg13_lv_nmos w=4u l=2u ng=4
-* four fingers of XMCN
-XMCO s3 vcas so vss sg13_lv_nmos w=4u l=0.5u ng=4
+XMCN outc vcas no vss sg13_lv_nmos w=2u l=0.5u ng=2
+* 0.45 uA/um at L=4u at the largest current; 32 um2 holds the mirror to about 2%
+XMNO no outc vss vss sg13_lv_nmos w=4u l=4u ng=2
+* eight of XMNO; the hot leakage above V_hi is about 130 nA at ff_hot
+XMSO so outc vss vss sg13_lv_nmos w=32u l=4u ng=16
+* eight of XMCN
+XMCO s3 vcas so vss sg13_lv_nmos w=16u l=0.5u ng=8
 
 * replica NMOS load
-* one eighth of 48u/0.26u, drain at vdd as in the cells
+* one half of 48u/0.26u, drain at vdd as in the cells. Its threshold mismatch scales every cell's
+* load current, about 9% sigma at one eighth and 5% at one half.
 * Every gate inside the block that vcn feeds back to is on vcn_rcv, so the vcn loop can be broken at that pin.
-XMR3 vdd vcn_rcv s3 vss sg13_lv_nmos w=6u l=0.26u
+XMR3 vdd vcn_rcv s3 vss sg13_lv_nmos w=24u l=0.26u ng=4
 
 * common-mode reference, V_CM = vdd - VGS(I_N,max/8) - 50 mV
-* sized as the replica load
+* one eighth of a cell's load
 XMRF vdd vdd rf vss sg13_lv_nmos w=6u l=0.26u
 * drops the 50 mV margin at I_N,max/8
 XRCM rf vcm vss rppd w=1u l=37u b=0
-* reference sink switch, nine times XMS0S
+* reference sink switch, in XMS0S's ratio
 XMSFS sfs en vss vss sg13_lv_nmos w=4.5u l=0.13u
-* nine copies of the I_0/32 device give I_N/8 near vctrl = 0, so the reference tracks the converter at every corner
+* nine of XMS0's fingers give I_N/8 near vctrl = 0, so the reference tracks the converter at every corner
 XMSF vcm nbias sfs vss sg13_lv_nmos w=12.6u l=4u ng=9
 
 * replica half-cell at one half, same finger widths as the cell
@@ -224,12 +225,12 @@ XCF vcn_rcv s3 cap_cmim w=12u l=12u
 
 * wake-up pull on g1 and g3
 * The sinks alone take about 1 us to bring the 160 um gates down from vdd. Each sense device
-* copies its diode, so its drain rises past the 0.17 uA sink once the gate is within about 30 mV of
+* copies its diode, so its drain rises past the 0.17 uA sink once the gate is within about 50 mV of
 * its level, and the pull then stops by itself.
 * copy of XMP1
-XMK1 k1 g1 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+XMK1 k1 g1 vdd vdd sg13_lv_pmos w=36u l=4u ng=4
 * copy of XMP3
-XMK3 k3 g3 vdd vdd sg13_lv_pmos w=36u l=2u ng=4
+XMK3 k3 g3 vdd vdd sg13_lv_pmos w=36u l=4u ng=4
 * 0.17 uA at L=4u, the sense threshold
 XMJ1 k1 nbias vss vss sg13_lv_nmos w=0.5u l=4u
 * as XMJ1
@@ -242,12 +243,12 @@ XMQ1 q1 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMQ3 q3 k3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * inverter sink switch
 XMG1S g1s en vss vss sg13_lv_nmos w=0.5u l=0.13u
-* 0.17 uA pull-down of the inverter
-XMG1 q1 nbias g1s vss sg13_lv_nmos w=0.5u l=4u
+* 1 uA, so the pull stops before g1 passes its level
+XMG1 q1 nbias g1s vss sg13_lv_nmos w=1u l=1u
 * inverter sink switch
 XMG3S g3s en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * as XMG1
-XMG3 q3 nbias g3s vss sg13_lv_nmos w=0.5u l=4u
+XMG3 q3 nbias g3s vss sg13_lv_nmos w=1u l=1u
 
 * pulls
 * Two stacked 1u/2u switches each. One 1u/0.5u switch leaked 12 nA into g1 at ff_hot, which
@@ -259,12 +260,12 @@ XMV1 v1 q1 w1 vss sg13_lv_nmos w=1u l=2u
 XMW3 g3 q3 v3 vss sg13_lv_nmos w=1u l=2u
 * as XMV1
 XMV3 v3 q3 w3 vss sg13_lv_nmos w=1u l=2u
-* 4 uA pulls, ten times the diodes' sinks
+* 4 uA, five times g1's sink
 XMX1 w1 nbias x1s vss sg13_lv_nmos w=4u l=1u
 * pull switch
 XMX1S x1s en vss vss sg13_lv_nmos w=1u l=0.13u
-* as XMX1
-XMX3 w3 nbias x3s vss sg13_lv_nmos w=4u l=1u
+* 2 uA, so g3 settles after g1 and P4 conducts only once P2 holds d2
+XMX3 w3 nbias x3s vss sg13_lv_nmos w=2u l=1u
 * pull switch
 XMX3S x3s en vss vss sg13_lv_nmos w=1u l=0.13u
 
