@@ -196,9 +196,10 @@ XMAO vcp oa vdd vdd sg13_lv_pmos w=96u l=1u ng=12
 XMASS ass en vss vss sg13_lv_nmos w=4u l=0.13u
 * 24 uA at nbias's 1 uA/um
 XMAS vcp nbias ass vss sg13_lv_nmos w=24u l=1u ng=3
-* Miller capacitor, about 5 pF, with a nulling resistor a little above 1/gm of the output stage
+* Miller capacitor, about 5 pF, for 50 degrees with about 2.8 pF on vcp
 XCA oa za cap_cmim w=60u l=60u
-XRA za vcp vss rppd w=0.5u l=10u b=0
+* nulling resistor, above 1/gm of the output stage for margin at both ends of the range
+XRA za vcp vss rppd w=0.5u l=12u b=0
 
 * vcn amplifier, s3 against outr
 * tail switch, drops under 3 mV at 10 uA
@@ -217,9 +218,10 @@ XMBL2 o1 bp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMO2 vcn o1 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
 * 8 uA at nbias's 1 uA/um
 XMO3 vcn nbias vss vss sg13_lv_nmos w=8u l=1u
-* Miller capacitor with a nulling resistor
+* Miller capacitor, about 1.2 pF
 XCC o1 cz cap_cmim w=28u l=28u
-XRZ cz vcn vss rppd w=0.5u l=29u b=0
+* nulling resistor, above 1/gm of the output stage for margin at the low-gain end
+XRZ cz vcn vss rppd w=0.5u l=36u b=0
 * s3 carries only I_N/8 near the knee, so vcn also drives it through a capacitor
 XCF vcn_rcv s3 cap_cmim w=12u l=12u
 
