@@ -83,7 +83,7 @@ XMNB db db vss vss sg13_lv_nmos w=48u l=12u ng=8
 XMSA ga da vss vss sg13_lv_nmos w=12u l=12u ng=2
 * two fingers of XMNB
 XMSB gb db vss vss sg13_lv_nmos w=12u l=12u ng=2
-* cascode at the diodes' density, so both sinks sit at the same drain voltage at the knee
+* cascode near weak inversion at the sink current, so both sinks sit at the same drain voltage at the knee
 XMCA d2 vcas ga vss sg13_lv_nmos w=10u l=0.5u ng=2
 * matched to XMCA
 XMCB g1 vcas gb vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -136,7 +136,7 @@ XMS0 g3 nbias s0s vss sg13_lv_nmos w=2.8u l=4u ng=2
 * output mirror to the replica load, gain of 8 to I_N/2
 * low-voltage cascode input, so the diode and the sink see the same drain voltage
 XMCN outc vcas no vss sg13_lv_nmos w=2u l=0.5u ng=2
-* 0.45 uA/um at L=4u at the largest current; 32 um2 holds the mirror to about 2%
+* 0.45 uA/um at L=4u at the largest current; 16 um2 holds the mirror to about 2%
 XMNO no outc vss vss sg13_lv_nmos w=4u l=4u ng=2
 * eight of XMNO; the hot leakage above V_hi is about 130 nA at ff_hot
 XMSO so outc vss vss sg13_lv_nmos w=32u l=4u ng=16
@@ -159,20 +159,21 @@ XMSFS sfs en vss vss sg13_lv_nmos w=4.5u l=0.13u
 * nine of XMS0's fingers give I_N/8 near vctrl = 0, so the reference tracks the converter at every corner
 XMSF vcm nbias sfs vss sg13_lv_nmos w=12.6u l=4u ng=9
 
-* replica half-cell at one half, same finger widths as the cell
-* R_L doubled behind a switch of half the width, so the switch drops what the cells' do
-XSLR rlr enb vdd vdd sg13_lv_pmos w=5u l=0.13u
-XRL1 rlr rl1 vss rppd w=1u l=54.2u b=0
-* second half of the doubled R_L
-XRL2 rl1 outr vss rppd w=1u l=54.2u b=0
-* half of a cell's PMOS load
-XMPR outr vcp_rcv vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-* half of a cell's NMOS load
-XMNR vdd vcn_rcv outr vss sg13_lv_nmos w=24u l=0.26u ng=4
+* replica half-cell, one side of a whole unit cell
+* A whole side rather than half of one, because its mismatch against the cells moves their output
+* common mode at the top of the range, where R_L alone sets it.
+* R_L switch as in the cells
+XSLR rlr enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+* R_L as in the cells
+XRL1 rlr outr vss rppd w=1u l=54.2u b=0
+* a cell's PMOS load
+XMPR outr vcp_rcv vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+* a cell's NMOS load
+XMNR vdd vcn_rcv outr vss sg13_lv_nmos w=48u l=0.26u ng=8
 * input device as a diode, so the tail sees the cells' drain voltage
-XMDR outr outr tr vss sg13_lv_nmos w=11u l=0.35u ng=2
-* half of a cell's tail
-XMTR tr nbias vss vss sg13_lv_nmos w=55u l=1u ng=5
+XMDR outr outr tr vss sg13_lv_nmos w=22u l=0.35u ng=4
+* a cell's tail
+XMTR tr nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
 
 * servo amplifier, outr against V_CM, drives vcp
 * two stages, so vcp can sit below the inputs' common mode at the fast corner
@@ -180,14 +181,15 @@ XMTR tr nbias vss vss sg13_lv_nmos w=55u l=1u ng=5
 XMTPS tps en vss vss sg13_lv_nmos w=2u l=0.13u
 * 8 uA at nbias's 1 uA/um
 XMTP tp nbias tps vss sg13_lv_nmos w=8u l=1u
-* 2 uA/um at L=2u, strong enough inversion that 8 uA slews the Miller capacitor at wake-up without raising gm
-XMA1 ap vcm tp vss sg13_lv_nmos w=2u l=2u
+* 1 uA/um at L=4u, strong enough inversion that 8 uA slews the Miller capacitor at wake-up without raising gm;
+* 16 um2 for an offset sigma near 1.4 mV
+XMA1 ap vcm tp vss sg13_lv_nmos w=4u l=4u
 * matched to XMA1
-XMA2 oa outr tp vss sg13_lv_nmos w=2u l=2u
-* 0.25 uA/um at L=1u
-XMAL1 ap ap vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMA2 oa outr tp vss sg13_lv_nmos w=4u l=4u
+* XMAO's current per unit W/L at L=1.5u; 36 um2 adds about 1.5 mV of offset at the input
+XMAL1 ap ap vdd vdd sg13_lv_pmos w=24u l=1.5u ng=4
 * matched to XMAL1
-XMAL2 oa ap vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMAL2 oa ap vdd vdd sg13_lv_pmos w=24u l=1.5u ng=4
 * output stage
 * 24 uA, three times the first build's, keeps the output pole above the loop's crossing with
 * about 2.8 pF of PMOS-load gates on vcp
@@ -206,14 +208,14 @@ XRA za vcp vss rppd w=0.5u l=12u b=0
 XMTNS tns en vss vss sg13_lv_nmos w=2u l=0.13u
 * 10 uA at nbias's 1 uA/um
 XMTN tn nbias tns vss sg13_lv_nmos w=10u l=1u
-* 1.3 uA/um at L=2u, for slew at wake-up
-XMB1 bp s3 tn vss sg13_lv_nmos w=4u l=2u
+* 0.63 uA/um at L=4u, the first build's W/L for slew at wake-up; 32 um2 for an offset sigma near 1 mV
+XMB1 bp s3 tn vss sg13_lv_nmos w=8u l=4u
 * matched to XMB1
-XMB2 o1 outr tn vss sg13_lv_nmos w=4u l=2u
-* 0.25 uA/um at L=0.5u
-XMBL1 bp bp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XMB2 o1 outr tn vss sg13_lv_nmos w=8u l=4u
+* 0.125 uA/um at L=1u; 40 um2 adds about 1 mV of offset at the input
+XMBL1 bp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 * matched to XMBL1
-XMBL2 o1 bp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XMBL2 o1 bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 * output stage, reaches within 45 mV of vdd in triode
 XMO2 vcn o1 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
 * 8 uA at nbias's 1 uA/um
@@ -222,7 +224,7 @@ XMO3 vcn nbias vss vss sg13_lv_nmos w=8u l=1u
 XCC o1 cz cap_cmim w=28u l=28u
 * nulling resistor, above 1/gm of the output stage for margin at the low-gain end
 XRZ cz vcn vss rppd w=0.5u l=36u b=0
-* s3 carries only I_N/8 near the knee, so vcn also drives it through a capacitor
+* s3 carries almost no current near the knee, so vcn also drives it through a capacitor
 XCF vcn_rcv s3 cap_cmim w=12u l=12u
 
 * wake-up pull on g1 and g3
