@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from vga_measure.control_step import step_settling  # noqa: E402
 from vga_measure.dataio import read_table  # noqa: E402
 
-TONE_HZ = 50e6
+TONE_HZ = 25e6
 FIRST_EDGE_S = 0.3e-6
 SEGMENT_S = 2.0e-6
 LEVELS_V = (0.1, 0.5, 0.9, 0.5, 0.1, 0.9, 0.1)
