@@ -204,8 +204,8 @@ calculated). R24 to R29 come from running that build at conditions that no bench
      - Serious
      - The generator no longer waits at maximum gain after enable, and a restart starts from the
        same state as a cold start.
-     - Rows ``wake`` and ``wake_mismatch``, and the restart run recorded in
-       ``doc/notes/vga_ctrl-restart.md``.
+     - Rows ``wake`` and ``wake_mismatch``, and the project row ``wake_restart`` (a 100 ns en-low
+       pulse inside the fast window at ss_cold and vctrl 0.5 V).
    * - R25
      - A vctrl step from 0.9 to 0.5 V gives no change for 850 ns and then a 1.8 dB undershoot,
        because the converter winds up while vctrl is above the top of its range.
@@ -216,8 +216,12 @@ calculated). R24 to R29 come from running that build at conditions that no bench
      - A 100 mV supply step at the low-gain end rings at about 2.5 MHz for 0.5 us while every
        probed loop shows more than 45 degrees.
      - Serious
-     - The loop that rings is probed in the stability bench and given 50 degrees.
-     - Row ``stability``.
+     - The ring is the vcn loop at the low-gain end, whose crossing lies next to the vcp servo's.
+       Both nulling resistors were moved for 50 degrees or more. The bench also had S1's
+       common-mode loop open, which moved every other loop's operating point, and now closes it
+       through a probe of its own (``doc/notes/vga_ctrl-supply-step-ring.md``).
+     - Row ``stability``, which measures the vcn loop at vctrl 0.1 V and S1's loop at 0.1 and
+       0.9 V.
    * - R27
      - Under other mismatch draws than the project's the maximum gain fell to 14.0 dB in one
        sample of 20, and the error exceeded 1 dB in more than half.
