@@ -123,7 +123,7 @@ XM7T outp trim_rcv vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
 XM8T outn trim_rcv vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
 
 * common-mode servo, the R_D tap against vcm
-* 1 uA a side; 64 um2 inputs hold sigma(Vos) near 0.5 mV, because every mV between S1's
+* 1.5 uA a side; 64 um2 inputs hold sigma(Vos) near 0.5 mV, because every mV between S1's
 * common mode and the replica's moves S1's NMOS-load current by about 3%
 XMS1 sd cm ts vss sg13_lv_nmos w=16u l=4u ng=2
 XMS2 trim vcm ts vss sg13_lv_nmos w=16u l=4u ng=2
@@ -131,9 +131,11 @@ XMS2 trim vcm ts vss sg13_lv_nmos w=16u l=4u ng=2
 * their drain-source voltage with vcm at 0.96 V
 XMS3 sd sd vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 XMS4 trim sd vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-* tail, 2 uA at nbias's 1 uA/um, behind its enable switch
-* At 4 uA the loop kept 45 degrees at maximum gain on the extracted core, so it runs at half that.
-XMS5 ts nbias tse vss sg13_lv_nmos w=2u l=1u
+* tail, 3 uA at nbias's 1 uA/um, behind its enable switch
+* The loop's crossing follows its gain, which falls with the NMOS loads' conductance. At 4 uA it
+* kept 45 degrees at maximum gain on the extracted core, and at 2 uA it settled too slowly at
+* ss_cold in the middle of the control range.
+XMS5 ts nbias tse vss sg13_lv_nmos w=3u l=1u
 XMS6 tse en vss vss sg13_lv_nmos w=1u l=0.13u
 * 1 pF to vdd makes the servo output the dominant pole and holds the trim's VSG against supply steps
 XCS1 trim vdd cap_cmim w=26u l=26u

@@ -23,7 +23,7 @@ SIZES = {
     "os_trim": ("pmos", 19.2, 0.5, 4),
     "servo_pair": ("nmos", 16, 4, 2),
     "servo_mirror": ("pmos", 8, 2, 2),
-    "servo_tail": ("nmos", 2, 1, 1),
+    "servo_tail": ("nmos", 3, 1, 1),
     "servo_enable": ("nmos", 1, 0.13, 1),
     "servo_hold": ("pmos", 0.5, 0.13, 1),
     "feedback_pair": ("nmos", 17, 0.5, 2),
