@@ -55,35 +55,30 @@ The clock must run while en is 1. Without it fast stays 1 and the offset loop st
 
 ## Results
 
-The table below is spec/table.md of the `make` run of commit 5b9156c on 2026-12-22, in a clean clone. Every transistor figure comes from the schematic with estimated wire loads (no layout is drawn yet), and the status column says so. The sequencer rows come from its Icarus bench. Rows that are missed or not measured stand in `signoff/pending` with their reasons, and doc/notes records the design failures behind them.
+The figures below come from single benches run with `signoff sim signoff/vga.toml BENCH` and `signoff run signoff/vga_core.toml` while the corners were closed, not from one whole run of a single commit. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics, so every analog figure here is marked extracted. The last column names the commit whose files made the figure. Rows that are missed or were not run on the final files stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| dB-linear gain span over the control range | at least 18 | 16.743 | dB | ff_hot | 16.743 | 23.288 | missed on the schematic |
-| gain at the maximum-gain end of the span | at least 16 | 15.38 | dB | ff_hot | 15.38 | 19.04 | missed on the schematic |
-| largest gain error from the best-fit line in dB over the span | at most 1 | 2.9839 | dB | ss_cold | 0.2791 | 2.9839 | missed on the schematic |
-| upper -3 dB bandwidth at maximum gain | at least 300 | 393.71 | MHz | ss_cold | 393.71 | 488.74 | met on the schematic |
-| output 1 dB compression at maximum gain | at least 250 | 483.49 | mVppd | ss_cold | 483.49 | 691 | met on the schematic |
-| input-referred noise at 10 MHz, maximum gain, offset loop released | at most 15 | 8.2357 | nV/rtHz | ss_hot | 5.9604 | 8.2357 | met on the schematic |
-| lower -3 dB corner at maximum gain, offset loop released | at most 2 | 0.5426 | MHz | ff_cold | 0.1914 | 0.5426 | met on the schematic |
-| enable to gain within 0.5 dB of final and output offset within 20 mV, at the bottom, middle and top of the control range | at most 2 | 1.97 | us | ss_cold vctrl=0.5 | 0.18 | 1.97 | met on the schematic |
-| wake-up under the fixed-seed mismatch run, untrimmed | at most 2 | 1.57 | us | tt vctrl=0.1 sample 4 | 0.17 | 1.57 | met on the schematic |
-| supply power with the amplifier enabled | at most 3.6 | 2.4419 | mW | tt | 2.4419 | 2.4419 | met on the schematic |
-| supply current with the amplifier disabled | no limit | 40.695 | uA | ff_hot | 40.695 | 40.695 | measured on the schematic (stretch) |
-| smallest tail drain-source voltage over the whole control range | at least 100 | 156.47 | mV | ss_cold | 156.47 | 156.47 | met on the schematic |
-| transient gain at maximum control after wake-up, whole macro | at least 16 | 17.805 | dB | tt | 17.805 | 17.805 | met on the schematic |
-| transient gain at maximum control after wake-up, whole macro | at least 16 | 15.432 | dB | ff_hot | 15.432 | 19.045 | missed on the schematic |
-| smallest phase margin of every feedback loop, offset loop in both modes | at least 45 |  | deg |  |  |  | not measured |
-| bias start-up from enable and from a supply ramp, to within 5% of final | at most 1 | 0.1567 | us | ss_hot | 0.0821 | 0.1567 | met on the schematic |
-| model gain against control voltage, against the transistors | at most 0.5 |  | dB |  |  |  | not measured |
-| model third-order intermodulation, two 50 mVppd output tones near 100 and 110 MHz, maximum gain | at most -45 |  | dBc |  |  |  | not measured (stretch) |
-| failed checks of the self-checking bench and the reset test | at most 0 | 0 | count | tt | 0 | 0 | met |
-| outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
-| worst setup slack of the routed sequencer | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations of the routed sequencer | at most 0 |  | count |  |  |  | not measured |
-| dB-linear span under the fixed-seed mismatch run | at least 18 | 17.767 | dB | tt sample 6 | 17.767 | 22.862 | missed on the schematic |
-| best-fit gain error under the fixed-seed mismatch run | at most 1 | 2.9756 | dB | tt sample 8 | 0.1473 | 2.9756 | missed on the schematic |
+| Row | Limit | Worst | Where | Status | Commit |
+|---|---|---|---|---|---|
+| span | at least 18 dB | 22.64 dB | ss_hot | met, extracted | e4de1fb |
+| gain_max | at least 16 dB | 16.61 dB | ss_hot | met, extracted; target 16.8 dB missed | e4de1fb |
+| gain_error | at most 1 dB | 0.20 dB | ss_hot | met, extracted | e4de1fb |
+| bandwidth, core_bandwidth | at least 300 MHz | 327.5 MHz | ss_cold | met, extracted | c2c4a67 |
+| p1db | at least 250 mVppd | 691.5 mVppd at tt | tt | met on the schematic at tt, other corners not rerun | fccf422 |
+| power | at most 3.6 mW | 2.53 mW | tt | met on the schematic core of 18addb3 | fd1c666 |
+| powerdown_current | stretch | 1.75 uA | ff_hot | measured, extracted; target 5 uA met | c2c4a67 |
+| tail_headroom | at least 100 mV | 164 mV | ss_cold | met, extracted | 6ca8428 |
+| current_balance | at least 10% | 25.1% | ss_cold | met, extracted; output common mode moves 2.2 mV | 6ca8428 |
+| stability | at least 45 deg | 50.3 deg | ff_cold | met, extracted; target 50 deg met | aa993be |
+| startup | at most 1 us | 0.31 us | ss_hot | met on the schematic | 62cd503 |
+| wake | at most 2 us | no figure at vctrl 0.1 V | ss_cold | open, see pending | aa993be |
+| wake_restart | at most 2 us | 1.71 us | ss_cold, vctrl 0.5 V | met, extracted | aa993be |
+| function | at least 16 dB | 17.37 dB | ff_hot | met, extracted (other corners not rerun) | 30d902a |
+| span_mismatch | at least 18 dB | 20.73 dB | tt sample 4 | met, extracted; target 20 dB met | 30d902a |
+| gain_max_mismatch | at least 16 dB | 17.46 dB | tt sample 9 | met, extracted | 30d902a |
+| gain_error_mismatch | at most 1 dB | 1.003 dB | tt sample 1 | missed, extracted (2 uA servo); target 0.7 dB missed | 30d902a |
+| control_step | aim 0.5 us | 1.14 us | ss_cold | missed, extracted | 421a7df |
+
+The noise, low-corner, sequencer and reset rows were not changed by this work and were not rerun outside the whole run. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.6 dB against 16.8 dB), the extracted bandwidth of 327.5 MHz at ss_cold (the 340 MHz target was set for the schematic, which was not rerun on the final capacitors), and the best-fit error under mismatch is above 0.7 dB. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
 
 ## Sign-off and tests
 
@@ -96,9 +91,16 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 | `make` | compiles the sequencer for d_cosim and runs the main job, `signoff run` on every configuration in signoff/ |
 | `make test` | runs the pytest suite of the measurement code, then `signoff run` on every configuration |
 
-`.ci/run` installs what is missing and calls `make test`. A whole run took 11 min 41 s on 8 cores for the run above, and `.ci/run` on a clean clone with an empty HOME took 12 min 57 s.
+`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. With the extracted core in every bench the whole-macro transients take several minutes each, so a whole run is expected to take well over the 30 minutes aimed at. Its time has not been measured yet.
 
-`signoff sim signoff/vga.toml BENCH --corner tt` runs one bench at one corner while you work. `make gmid` rebuilds the gm/ID tables in build/gmid.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core with layout/vga_core.py into build/vga_core.gds |
+| `make layout-plot` | renders the layout into doc/vga_core_layout.png |
+| `make crossings` | runs the blocks' shortest benches at the corner crossings of benches/crossings.toml and the gain and headroom benches at input common modes of 0.60 and 0.70 V, outside CI |
+| `make gmid` | rebuilds the gm/ID tables in build/gmid |
+
+`signoff sim signoff/vga.toml BENCH --corner tt` runs one bench at one corner while you work.
 
 ## Documents
 
@@ -106,3 +108,4 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 |---|---|
 | doc/design_review.rst | review findings on the plan, their fixes and the rows that cover them |
 | doc/notes/ | design failures met, with their causes and fixes, and figures recorded outside CI |
+| doc/vga_core_layout.png | the drawn core, made by `make layout-plot` |
