@@ -73,9 +73,9 @@ The figures below come from single benches run with `signoff sim signoff/vga.tom
 | wake | at most 2 us | no figure at vctrl 0.1 V | ss_cold | open, see pending | aa993be |
 | wake_restart | at most 2 us | 1.71 us | ss_cold, vctrl 0.5 V | met, extracted | aa993be |
 | function | at least 16 dB | 17.37 dB | ff_hot | met, extracted (other corners not rerun) | 30d902a |
-| span_mismatch | at least 18 dB | 20.73 dB | tt sample 4 | met, extracted; target 20 dB met | 30d902a |
-| gain_max_mismatch | at least 16 dB | 17.46 dB | tt sample 9 | met, extracted | 30d902a |
-| gain_error_mismatch | at most 1 dB | 1.003 dB | tt sample 1 | missed, extracted (2 uA servo); target 0.7 dB missed | 30d902a |
+| span_mismatch | at least 18 dB | 20.64 dB | tt sample 4 | met, extracted; target 20 dB met | aa993be |
+| gain_max_mismatch | at least 16 dB | 17.46 dB | tt sample 9 | met, extracted | aa993be |
+| gain_error_mismatch | at most 1 dB | 0.977 dB | tt sample 1 | met, extracted; target 0.7 dB missed | aa993be |
 | control_step | aim 0.5 us | 1.14 us | ss_cold | missed, extracted | 421a7df |
 
 The noise, low-corner, sequencer and reset rows were not changed by this work and were not rerun outside the whole run. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.6 dB against 16.8 dB), the extracted bandwidth of 327.5 MHz at ss_cold (the 340 MHz target was set for the schematic, which was not rerun on the final capacitors), and the best-fit error under mismatch is above 0.7 dB. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).

@@ -13,3 +13,5 @@ That residual comes from the output-side input device, which runs at about 0.11 
 With the generator's knee sized for matching, the worst of the ten mismatch samples at tt gave 1.02 dB of best-fit error on the extracted core (`signoff sim signoff/vga.toml gain --corner tt`, files of commit e4de1fb), against the limit of 1 dB. The servo's offset moves S1's common mode against the replica, and every mV of it moves S1's NMOS-load current by about 3%, so the inputs went to 16u/4u, four times the area. The worst sample then gave 0.945 dB with a 16u/4u mirror as well (same command, commit 34628b1). The draws are not the same draws as before, because devices changed.
 
 The larger inputs left S1's loop with 45.8 degrees at maximum gain at tt and ff_cold on the extracted core (`signoff sim signoff/vga.toml stability`), and a 16u/4u mirror gave the same. Halving the servo's tail current to 2 uA halves its crossing against the poles of the S1 output and the mirror, and gave 62.9 degrees at ff_cold, with every loop at 50.5 degrees or more at every corner (commit 30d902a). The mirror went back to 8u/2u, because the larger one did not help the margin.
+
+With the tail at 3 uA (doc/notes/vga_core-s1-servo-wake.md) the worst sample gave 0.977 dB (`signoff sim signoff/vga.toml gain --corner tt`, commit aa993be), within the limit but above the 0.7 dB target.
