@@ -93,9 +93,9 @@ calculated). R24 to R29 come from running that build at conditions that no bench
      - S1 has its own output common-mode loop. A servo compares its R_D centre tap with vcm and
        drives trim sources that carry 40% of S1's PMOS current, from zero to about twice that,
        so it corrects in both directions. S2's output stays within 10 mV of vcm without one.
-     - Rows ``span`` and ``gain_error`` at every corner, and ``make crossings``, which runs the
-       gain and headroom benches at input common modes of 0.60 and 0.70 V at ss_cold and ff_hot,
-       recorded in ``doc/notes/crossings.md``.
+     - Rows ``span`` and ``gain_error`` at every corner, the gain sweep at input common modes of
+       0.60 and 0.70 V at ss_cold and ff_hot recorded in ``doc/notes/vga_core-s1-servo.md``, and
+       ``make crossings``, which repeats it with the gain and headroom benches outside CI.
    * - R10
      - Whole-macro transients cost minutes each, and the rows need dozens of them.
      - Minor
