@@ -6,7 +6,7 @@ The first cut gave 13.9 dB of maximum gain and 1.55 dB of best-fit error at tt (
 
 With that fixed, S1's common mode sat 67 to 115 mV above vcm at ff_hot while the other corners held within 10 mV (an operating-point deck of the analog top at vctrl 0.1, 0.5 and 0.9 V, not kept in the repository). The 2u/4u PMOS mirror needed 0.62 V of VSG for 2.4 uA there, so the diode sat at 0.70 V and the input device on that side, with its gate near 1 V, had 15 mV of drain-source voltage. The mirror is now 8u/2u, near weak inversion, and at every corner S1's tap sits 2 to 9 mV below vcm over the control range.
 
-That residual comes from the output-side input device, which runs at about 0.11 V of drain-source voltage at ff_hot. Inputs in moderate inversion (4u/4u) would give it more room, but they changed the best-fit error by under 0.05 dB at ss_cold and ff_hot in the same gain sweep, so the inputs stayed in weak inversion. The input common mode no longer moves the law: the gain sweep at 0.60 and 0.70 V gave the same span and error within 0.1 dB at ss_cold and ff_hot.
+That residual comes from the output-side input device, which runs at about 0.11 V of drain-source voltage at ff_hot. Inputs in moderate inversion (4u/4u) would give it more room, but they changed the best-fit error by under 0.05 dB at ss_cold and ff_hot in the same gain sweep, so the inputs stayed in weak inversion. The input common mode no longer moves the law: the gain sweep at 0.60 and 0.70 V gave the same span and error within 0.1 dB at ss_cold and ff_hot (an AC sweep of the analog top with the schematic core and the generator of commit 18addb3, not kept in the repository). It was not repeated on the final files.
 
 ## Matching and margin on the drawn core
 
