@@ -55,30 +55,32 @@ The clock must run while en is 1. Without it fast stays 1 and the offset loop st
 
 ## Results
 
-The figures below come from single benches run with `signoff sim signoff/vga.toml BENCH` and `signoff run signoff/vga_core.toml` while the corners were closed, not from one whole run of a single commit. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics, so every analog figure here is marked extracted. The last column names the commit whose files made the figure. Rows that are missed or were not run on the final files stand in `signoff/pending` with their reasons.
+The figures below come from the spec runs of a whole `.ci/run` on a clean clone of commit c5389f7 (those that had finished when this table was written), and from single benches run with `signoff sim signoff/vga.toml BENCH` while the corners were closed. They are not one whole run of a single commit. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics, so every analog figure here is marked extracted. The last column names the commit whose files made the figure. Rows that are missed or were not run on the final files stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Status | Commit |
 |---|---|---|---|---|---|
-| span | at least 18 dB | 22.64 dB | ss_hot | met, extracted | e4de1fb |
-| gain_max | at least 16 dB | 16.61 dB | ss_hot | met, extracted; target 16.8 dB missed | e4de1fb |
-| gain_error | at most 1 dB | 0.20 dB | ss_hot | met, extracted | e4de1fb |
-| bandwidth, core_bandwidth | at least 300 MHz | 327.5 MHz | ss_cold | met, extracted | c2c4a67 |
-| p1db | at least 250 mVppd | 691.5 mVppd at tt | tt | met on the schematic at tt, other corners not rerun | fccf422 |
+| span | at least 18 dB | 22.67 dB | ss_hot | met, extracted | c5389f7 |
+| gain_max | at least 16 dB | 16.60 dB | ss_hot | met, extracted; target 16.8 dB missed | c5389f7 |
+| gain_error | at most 1 dB | 0.32 dB | ss_hot | met, extracted; target 0.7 dB met | c5389f7 |
+| bandwidth, core_bandwidth | at least 300 MHz | 327.6 MHz | ss_cold | met, extracted | c5389f7 |
+| p1db | at least 250 mVppd | 485.5 mVppd | ss_cold | met, extracted | c5389f7 |
+| noise | at most 15 nV/rtHz | 8.91 nV/rtHz | ss_hot | met, extracted | c5389f7 |
+| low_corner | at most 2 MHz | 0.553 MHz | ff_cold | met, extracted | c5389f7 |
+| wake | at most 2 us | 1.72 us, and no figure at ss_cold vctrl 0.1 V | ss_cold | open, see pending; target 1.6 us missed | c5389f7 |
+| wake_restart | at most 2 us | 1.71 us | ss_cold, vctrl 0.5 V | met, extracted | aa993be |
 | power | at most 3.6 mW | 2.53 mW | tt | met on the schematic core of 18addb3 | fd1c666 |
 | powerdown_current | stretch | 1.75 uA | ff_hot | measured, extracted; target 5 uA met | c2c4a67 |
 | tail_headroom | at least 100 mV | 164 mV | ss_cold | met, extracted | 6ca8428 |
 | current_balance | at least 10% | 25.1% | ss_cold | met, extracted; output common mode moves 2.2 mV | 6ca8428 |
 | stability | at least 45 deg | 50.3 deg | ff_cold | met, extracted; target 50 deg met | aa993be |
 | startup | at most 1 us | 0.31 us | ss_hot | met on the schematic | 62cd503 |
-| wake | at most 2 us | no figure at vctrl 0.1 V | ss_cold | open, see pending | aa993be |
-| wake_restart | at most 2 us | 1.71 us | ss_cold, vctrl 0.5 V | met, extracted | aa993be |
 | function | at least 16 dB | 17.37 dB | ff_hot | met, extracted (other corners not rerun) | 30d902a |
 | span_mismatch | at least 18 dB | 20.64 dB | tt sample 4 | met, extracted; target 20 dB met | aa993be |
 | gain_max_mismatch | at least 16 dB | 17.46 dB | tt sample 9 | met, extracted | aa993be |
 | gain_error_mismatch | at most 1 dB | 0.977 dB | tt sample 1 | met, extracted; target 0.7 dB missed | aa993be |
-| control_step | aim 0.5 us | 1.14 us | ss_cold | missed, extracted | 421a7df |
+| control_step | aim 0.5 us | 1.14 us | ss_cold | missed, extracted (2 uA servo) | 421a7df |
 
-The noise, low-corner, sequencer and reset rows were not changed by this work and were not rerun outside the whole run. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.6 dB against 16.8 dB), the extracted bandwidth of 327.5 MHz at ss_cold (the 340 MHz target was set for the schematic, which was not rerun on the final capacitors), and the best-fit error under mismatch is above 0.7 dB. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
+The sequencer and reset rows were not changed by this work and were not rerun. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.6 dB against 16.8 dB), the extracted bandwidth of 327.5 MHz at ss_cold (the 340 MHz target was set for the schematic, which was not rerun on the final capacitors), and the best-fit error under mismatch is above 0.7 dB. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
 
 ## Sign-off and tests
 
