@@ -30,9 +30,9 @@ Cready ready 0 5f
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn ready
-* The record ends at 3 us because the gain at ss_cold and vctrl 0.1 V still moves by 0.09 dB
-* between 2.25 and 2.75 us, close to the 0.1 dB that the measurement allows over the last 0.5 us.
-tran 50p 3u 0 100p
+* Run 4 us, because at ss_cold and vctrl 0.1 V the generator's two loops still ring by 0.15 dB
+* between 2.5 and 3 us, more than the 0.1 dB that the measurement allows over the last 0.5 us.
+tran 50p 4u 0 100p
 let vin_diff = v(inp) - v(inn)
 let vout_diff = v(outp) - v(outn)
 wrdata wake.dat vin_diff vout_diff

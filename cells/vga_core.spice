@@ -137,8 +137,9 @@ XMS4 trim sd vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 * ss_cold in the middle of the control range.
 XMS5 ts nbias tse vss sg13_lv_nmos w=3u l=1u
 XMS6 tse en vss vss sg13_lv_nmos w=1u l=0.13u
-* 1 pF to vdd makes the servo output the dominant pole and holds the trim's VSG against supply steps
-XCS1 trim vdd cap_cmim w=26u l=26u
+* 1 pF to vcp makes the servo output the dominant pole and carries vcp's moves onto the trim, so the
+* servo integrates only S1's own error and not the trim's travel from vdd at every wake-up
+XCS1 trim vcp cap_cmim w=26u l=26u
 * hold the trim off while disabled
 XMS7 trim en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 

@@ -571,13 +571,10 @@ def servo_cell(name):
         for y_cut in (y, y + 0.44, VDDN - 0.25, VDDN + 0.17):
             rect(cell, VIAS[2], x_column + dx - 0.095, y_cut - 0.095, x_column + dx + 0.095, y_cut + 0.095)
 
-    # servo capacitor, top plate on trim, bottom plate on vdd
-    # The bottom plate's stack lands on the rail where it is furthest from every track.
+    # servo capacitor, top plate on trim, bottom plate on the vcp track
     cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (1.5, 1.5)))
-    spots = [snap(VDD_RAIL - 0.6 + 0.05 * n) for n in range(25)]
-    spot = max(spots, key=lambda y: min(abs(y - track(slot)) for slot in SLOTS))
-    rect(cell, M5, 9.7, 1.5 + length, 10.3, spot + 0.3)
-    stack(cell, 1, 5, 10.0, spot)
+    rect(cell, M5, 9.7, 1.5 + length, 10.3, track("vcp") + 0.3)
+    via(cell, 4, 10.0, track("vcp"))
     stack(cell, 2, 5, x_trim, lines["trim.1"])
     topvia(cell, x_trim, lines["trim.1"])
     rect(cell, TM1, 1.5 + width - 1.0, lines["trim.1"] - 0.82, x_trim, lines["trim.1"] + 0.82)
