@@ -1,7 +1,7 @@
 * Unit-cell cascade
 
 * unit cell
-.subckt vga_cell inp inn outp outn vcn vcp nbias enb vddn vdd vss
+.subckt vga_cell inp inn outp outn vcn vcp nbias en enb vddn vdd vss
 
 * input pair, inp drives outn
 * 5 uA/um at L=0.35u: gm/ID near 14, so R_S degenerates gm to about 1 mS
@@ -10,8 +10,12 @@ XM2 outp inn sn vss sg13_lv_nmos w=22u l=0.35u ng=4
 
 * split tails
 * 1 uA/um at L=1u mirrors nbias, VDS,sat near 130 mV, and holds 110 uA against the input common mode
-XM3 sp nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
-XM4 sn nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM3 tp nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM4 tn nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+* tail enable switches at the tails' drains, so the tail current does not depend on their drop
+* 66u/0.13u drops about 1.7 mV at 110 uA at ss_cold
+XM3S sp en tp vss sg13_lv_nmos w=66u l=0.13u ng=12
+XM4S sn en tn vss sg13_lv_nmos w=66u l=0.13u ng=12
 
 * degeneration
 * 400 ohm sets (gm + gmb) R_S/2 near 0.4. 1 pF puts the zero near 400 MHz, which the extracted
@@ -39,8 +43,12 @@ XM6 vddn vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
 
 * PMOS current-source loads
 * up to 133 uA at ff_hot: 24u at L=0.5u keeps VSD - VDSAT above 50 mV there
-XM7 outp vcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
-XM8 outn vcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XM7 outp vcp lsp vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XM8 outn vcp lsn vdd sg13_lv_pmos w=24u l=0.5u ng=4
+* load enable switches at the loads' sources, repeated in the replica half-cell
+* 36u/0.13u drops about 6 mV at 133 uA at ff_hot
+XM7S lsp enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
+XM8S lsn enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 
 * neutralisation
 * 5.5u squares gave the widest response without peaking over 0.5 dB in a sweep of 4u to 5.5u
@@ -57,8 +65,11 @@ XM1A outn inp spa vss sg13_lv_nmos w=22u l=0.35u ng=4
 XM2A outp inn sna vss sg13_lv_nmos w=22u l=0.35u ng=4
 
 * split tails
-XM3A spa nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
-XM4A sna nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM3A tpa nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM4A tna nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+* tail enable switches, as in the unit cell
+XM3AS spa en tpa vss sg13_lv_nmos w=66u l=0.13u ng=12
+XM4AS sna en tna vss sg13_lv_nmos w=66u l=0.13u ng=12
 
 * degeneration
 XRSA spa sna vss rppd w=2u l=2.84u b=0
@@ -87,8 +98,11 @@ XM1B outn inp spb vss sg13_lv_nmos w=22u l=0.35u ng=4
 XM2B outp inn snb vss sg13_lv_nmos w=22u l=0.35u ng=4
 
 * split tails
-XM3B spb nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
-XM4B snb nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM3B tpb nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XM4B tnb nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+* tail enable switches, as in the unit cell
+XM3BS spb en tpb vss sg13_lv_nmos w=66u l=0.13u ng=12
+XM4BS snb en tnb vss sg13_lv_nmos w=66u l=0.13u ng=12
 
 * degeneration
 XRSB spb snb vss rppd w=2u l=2.84u b=0
@@ -114,13 +128,19 @@ XCNNB outp inp cap_cmim w=5.5u l=5.5u
 
 * main PMOS loads
 * 60% of two units' 48u, so the trim below covers the common-mode drift in both directions
-XM7 outp vcp vdd vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
-XM8 outn vcp vdd vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
+XM7 outp vcp lsp vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
+XM8 outn vcp lsn vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
+* load enable switches at the unit cell's 1.5 um of switch per um of load
+XM7S lsp enb vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=9
+XM8S lsn enb vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=9
 
 * common-mode trim sources
 * the other 40%, driven from zero to about twice its share by the servo
-XM7T outp trim_rcv vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
-XM8T outn trim_rcv vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+XM7T outp trim_rcv ltp vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+XM8T outn trim_rcv ltn vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+* trim enable switches at the same density
+XM7TS ltp enb vdd vdd sg13_lv_pmos w=28.8u l=0.13u ng=6
+XM8TS ltn enb vdd vdd sg13_lv_pmos w=28.8u l=0.13u ng=6
 
 * common-mode servo, the R_D tap against vcm
 * 1.5 uA a side; 64 um2 inputs hold sigma(Vos) near 0.5 mV, because every mV between S1's
@@ -149,19 +169,24 @@ XM10 outn fbn sf vss sg13_lv_nmos w=17u l=0.5u ng=2
 
 * feedback pair tail
 * 33 uA at the tails' 1 uA/um, drawn in their 11 um fingers because narrower fingers carry about 11% less
-XM11 sf nbias vss vss sg13_lv_nmos w=33u l=1u ng=3
+XM11 tf nbias vss vss sg13_lv_nmos w=33u l=1u ng=3
+* feedback tail enable switch at the tail switches' density, in the tail's 11 um fingers
+XM11S sf en tf vss sg13_lv_nmos w=22u l=0.13u ng=2
 
 * feedback pair sources
 * 16.5 uA each at pbias's 0.5 uA/um, so the pair takes no DC current from the stage's loads
-XM12 outp pbias vdd vdd sg13_lv_pmos w=33u l=1u ng=4
-XM13 outn pbias vdd vdd sg13_lv_pmos w=33u l=1u ng=4
+XM12 outp pbias fsp vdd sg13_lv_pmos w=33u l=1u ng=4
+XM13 outn pbias fsn vdd sg13_lv_pmos w=33u l=1u ng=4
+* feedback source enable switches, about 3 mV at 16.5 uA at ff_hot
+XM12S fsp enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XM13S fsn enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 .ends vga_cell_os
 
 * cascade
 .subckt vga_core inp inn outp outn fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en vdd vss
 
 * enable inverter
-* drives 36 R_L switch gates and the clamps within a few ns
+* drives the R_L, load and rail switch gates (about 0.8 mm at 0.13u) and the clamps within 1.2 ns at ss_cold
 XMIP enb en vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMIN enb en vss vss sg13_lv_nmos w=2u l=0.13u
 
@@ -174,14 +199,14 @@ XSWN vddn enb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
 XS1 inp inn s1p s1n fbp fbn vcn vcp vcm trim trim_rcv nbias pbias en enb vddn vdd vss vga_cell_os
 
 * second stage, two cells in parallel, placed between the S3 cells
-XS2A s1p s1n s2p s2n vcn vcp nbias enb vddn vdd vss vga_cell
-XS2B s1p s1n s2p s2n vcn vcp nbias enb vddn vdd vss vga_cell
+XS2A s1p s1n s2p s2n vcn vcp nbias en enb vddn vdd vss vga_cell
+XS2B s1p s1n s2p s2n vcn vcp nbias en enb vddn vdd vss vga_cell
 
 * third stage, four cells in parallel to drive the sampler
-XS3A s2p s2n outp outn vcn vcp nbias enb vddn vdd vss vga_cell
-XS3B s2p s2n outp outn vcn vcp nbias enb vddn vdd vss vga_cell
-XS3C s2p s2n outp outn vcn vcp nbias enb vddn vdd vss vga_cell
-XS3D s2p s2n outp outn vcn vcp nbias enb vddn vdd vss vga_cell
+XS3A s2p s2n outp outn vcn vcp nbias en enb vddn vdd vss vga_cell
+XS3B s2p s2n outp outn vcn vcp nbias en enb vddn vdd vss vga_cell
+XS3C s2p s2n outp outn vcn vcp nbias en enb vddn vdd vss vga_cell
+XS3D s2p s2n outp outn vcn vcp nbias en enb vddn vdd vss vga_cell
 
 * inter-stage clamps
 * With en low the next pair's gates sit at vss, so no tail sees the supply.

@@ -167,13 +167,17 @@ XSLR rlr enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 * R_L as in the cells
 XRL1 rlr outr vss rppd w=1u l=54.2u b=0
 * a cell's PMOS load
-XMPR outr vcp_rcv vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XMPR outr vcp_rcv lsr vdd sg13_lv_pmos w=24u l=0.5u ng=4
+* a cell's load enable switch, so the servo sets the cells' load currents with the same drop
+XSPR lsr enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 * a cell's NMOS load
 XMNR vdd vcn_rcv outr vss sg13_lv_nmos w=48u l=0.26u ng=8
 * input device as a diode, so the tail sees the cells' drain voltage
 XMDR outr outr tr vss sg13_lv_nmos w=22u l=0.35u ng=4
 * a cell's tail
-XMTR tr nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XMTR ttr nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+* a cell's tail enable switch
+XSTR tr en ttr vss sg13_lv_nmos w=66u l=0.13u ng=12
 
 * servo amplifier, outr against V_CM, drives vcp
 * two stages, so vcp can sit below the inputs' common mode at the fast corner
