@@ -126,21 +126,29 @@ XM6B vddn vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
 XCNPB outn inn cap_cmim w=5.5u l=5.5u
 XCNNB outp inp cap_cmim w=5.5u l=5.5u
 
-* main PMOS loads
-* 60% of two units' 48u, so the trim below covers the common-mode drift in both directions
-XM7 outp vcp lsp vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
-XM8 outn vcp lsn vdd sg13_lv_pmos w=28.8u l=0.5u ng=6
+* main PMOS loads, one in each half
+* together 60% of two units' 48u, so the trim below covers the common-mode drift in both directions
+XM7A outp vcp lspa vdd sg13_lv_pmos w=14.4u l=0.5u ng=3
+XM8A outn vcp lsna vdd sg13_lv_pmos w=14.4u l=0.5u ng=3
+XM7B outp vcp lspb vdd sg13_lv_pmos w=14.4u l=0.5u ng=3
+XM8B outn vcp lsnb vdd sg13_lv_pmos w=14.4u l=0.5u ng=3
 * load enable switches at the unit cell's 1.5 um of switch per um of load
-XM7S lsp enb vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=9
-XM8S lsn enb vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=9
+XM7AS lspa enb vdd vdd sg13_lv_pmos w=21.6u l=0.13u ng=4
+XM8AS lsna enb vdd vdd sg13_lv_pmos w=21.6u l=0.13u ng=4
+XM7BS lspb enb vdd vdd sg13_lv_pmos w=21.6u l=0.13u ng=4
+XM8BS lsnb enb vdd vdd sg13_lv_pmos w=21.6u l=0.13u ng=4
 
-* common-mode trim sources
-* the other 40%, driven from zero to about twice its share by the servo
-XM7T outp trim_rcv ltp vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
-XM8T outn trim_rcv ltn vdd sg13_lv_pmos w=19.2u l=0.5u ng=4
+* common-mode trim sources, one in each half
+* together the other 40%, driven from zero to about twice its share by the servo
+XM7TA outp trim_rcv ltpa vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
+XM8TA outn trim_rcv ltna vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
+XM7TB outp trim_rcv ltpb vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
+XM8TB outn trim_rcv ltnb vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
 * trim enable switches at the same density
-XM7TS ltp enb vdd vdd sg13_lv_pmos w=28.8u l=0.13u ng=6
-XM8TS ltn enb vdd vdd sg13_lv_pmos w=28.8u l=0.13u ng=6
+XM7TAS ltpa enb vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=3
+XM8TAS ltna enb vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=3
+XM7TBS ltpb enb vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=3
+XM8TBS ltnb enb vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=3
 
 * common-mode servo, the R_D tap against vcm
 * 1.5 uA a side; 64 um2 inputs hold sigma(Vos) near 0.5 mV, because every mV between S1's

@@ -16,11 +16,15 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 SIZES = {
     "pair": ("nmos", 22, 0.35, 4),
     "tail": ("nmos", 110, 1, 10),
+    "tail_switch": ("nmos", 66, 0.13, 12),
     "follower": ("nmos", 48, 0.26, 8),
     "load": ("pmos", 24, 0.5, 4),
+    "load_switch": ("pmos", 36, 0.13, 6),
     "switch": ("pmos", 10, 0.13, 2),
-    "os_load": ("pmos", 28.8, 0.5, 6),
-    "os_trim": ("pmos", 19.2, 0.5, 4),
+    "os_load": ("pmos", 14.4, 0.5, 3),
+    "os_trim": ("pmos", 9.6, 0.5, 2),
+    "os_load_switch": ("pmos", 21.6, 0.13, 4),
+    "os_trim_switch": ("pmos", 14.4, 0.13, 3),
     "servo_pair": ("nmos", 16, 4, 2),
     "servo_mirror": ("pmos", 8, 2, 2),
     "servo_tail": ("nmos", 3, 1, 1),
@@ -28,7 +32,9 @@ SIZES = {
     "servo_hold": ("pmos", 0.5, 0.13, 1),
     "feedback_pair": ("nmos", 17, 0.5, 2),
     "feedback_tail": ("nmos", 33, 1, 3),
+    "feedback_switch": ("nmos", 22, 0.13, 2),
     "feedback_source": ("pmos", 33, 1, 4),
+    "feedback_source_switch": ("pmos", 8, 0.13, 2),
     "inverter_p": ("pmos", 4, 0.13, 1),
     "inverter_n": ("nmos", 2, 0.13, 1),
     "rail_switch": ("pmos", 60, 0.13, 12),
@@ -238,14 +244,20 @@ def stacked(start, steps):
 # Rows and lines stack up from the tails, so a taller device moves everything above it.
 TAIL_ROW = 2.4
 Y = stacked(TAIL_ROW + finger("tail"), [
-    ("nbias", 1.1), ("sp.1", 0.7), ("sn.1", 0.7), ("sp.2", 0.7), ("sn.2", 0.7), ("pair_bulk", 0.3),
+    ("nbias", 1.1), ("tp.1", 0.7), ("tn.1", 0.7), ("sp.2", 0.7), ("sn.2", 0.7), ("pair_bulk", 0.3),
     ("pair_row", 0.9), ("pair_top", finger("pair")),
     ("inp", 1.1), ("inn", 1.0), ("outn.1", 1.0), ("outp.1", 1.0), ("outp.2", 1.0), ("outn.2", 1.0),
     ("vcn", 0.8), ("follower_bulk", 0.2), ("follower_row", 0.8), ("follower_top", finger("follower")),
     ("vdd_rail", 1.6), ("pmos_row", 1.6),
-    ("pmos_top", max(finger(size) for size in ("load", "switch", "os_load", "os_trim"))),
-    ("vcp", 1.0), ("enb", 0.7), ("trim_rcv", 0.7), ("outp.3", 0.7), ("outn.3", 1.2)])
+    ("pmos_top", max(finger(size) for size in ("load", "switch", "os_load", "os_trim", "load_switch",
+                                               "os_load_switch", "os_trim_switch"))),
+    ("ls_p", 0.8), ("ls_n", 0.7), ("lt_p", 0.7), ("lt_n", 0.7), ("vcp", 0.8), ("enb", 0.7), ("trim_rcv", 0.7), ("outp.3", 0.7), ("outn.3", 1.2)])
 VDD_RAIL, PMOS_ROW = Y["vdd_rail"], Y["pmos_row"]
+
+# The tail switches sit in the pair row right of the output divider, where the row is empty, so
+# the cell keeps the tail row's width. Their lines lie above that part of the row only.
+SWITCH_X = 29.9
+SWITCH_LINES = stacked(Y["pair_top"], [("en", 0.8), ("tp.2", 0.7), ("tn.2", 0.7), ("sp.3", 0.7), ("sn.3", 0.7)])
 TRACK_BASE = Y["follower_row"] + 1.1
 # The input columns carry the neutralisation capacitors on their left, spaced so that each
 # capacitor's TopMetal1 keeps the 1.64 um TM1.b space from its neighbour's top-plate via.
@@ -257,15 +269,15 @@ COLUMNS = {"out_n": 2.8, "out_p": 5.0, "in_p": 7.0, "in_n": 16.4}
 VDDN = Y["follower_top"] + 0.35
 VDDN_BAND = (VDDN - 0.45, VDDN + 0.3)
 TAIL_PIECES = [dummy("tail")] + [
-    {"sp": ("tail", 2, "nbias", ["vss.rail", "sp.1", "vss.rail"]),
-     "sn": ("tail", 2, "nbias", ["vss.rail", "sn.1", "vss.rail"])}[n]
+    {"sp": ("tail", 2, "nbias", ["vss.rail", "tp.1", "vss.rail"]),
+     "sn": ("tail", 2, "nbias", ["vss.rail", "tn.1", "vss.rail"])}[n]
     for n in interleave("sp", "sn", SIZES["tail"][3] // 2)] + [dummy("tail")]
 WIDTH = snap(5.0 + row_width(TAIL_PIECES) + 0.85)
 
 # Signal tracks alternate with static ones, so that no stage sees its own output or the other
 # side of its signal on the next track.
 SLOTS = ["in_p", "nbias", "in_n", "vcn", "out_p", "vcp", "out_n", "enb",
-         "thru1_p", "cm", "thru1_n", "trim_rcv", "thru2_p", "spare", "thru2_n"]
+         "thru1_p", "cm", "thru1_n", "trim_rcv", "thru2_p", "en", "thru2_n"]
 
 
 def track(slot):
@@ -331,9 +343,11 @@ def stage_cell(name, first_stage=False):
     nets.line("vss.rail", 0.7, via=False)
     nets.line("vdd.rail", VDD_RAIL, via=False)
     nets.line("vddn", VDDN)
-    for net in ("nbias", "sp.1", "sn.1", "sp.2", "sn.2", "inp", "inn", "outn.1", "outp.1", "outp.2", "outn.2",
-                "vcn", "vcp", "enb", "trim_rcv", "outp.3", "outn.3"):
+    for net in ("nbias", "tp.1", "tn.1", "sp.2", "sn.2", "inp", "inn", "outn.1", "outp.1", "outp.2", "outn.2",
+                "vcn", "ls_p", "ls_n", "lt_p", "lt_n", "vcp", "enb", "trim_rcv", "outp.3", "outn.3"):
         nets.line(net, Y[net])
+    for net, y in SWITCH_LINES.items():
+        nets.line(net, y)
     for net, y in (("outp.0", 1.9), ("outn.0", 2.6), ("rlp", heads["p"][2]), ("rln", heads["n"][2])):
         nets.line(net, y)
     nets.touch("outp.0", heads["p"][0])
@@ -356,6 +370,14 @@ def stage_cell(name, first_stage=False):
     tie_row(cell, placed, 5.2, end, Y["pair_row"], Y["pair_top"], Y["pair_bulk"], right)
     pair_end = end
 
+    # tail switches, drains on sp and sn, sources on the tails' drains
+    fingers = SIZES["tail_switch"][3]
+    strips = {side: ([f"t{side}.2", f"s{side}.3"] * fingers)[:fingers + 1] for side in "pn"}
+    mos_row(cell, nets, SWITCH_X, Y["pair_row"],
+            [("tail_switch", fingers, "en", strips["p"]), ("tail_switch", fingers, "en", strips["n"])])
+    riser(cell, nets, right - 2.5, ["tp.1", "tp.2"])
+    riser(cell, nets, right - 1.9, ["tn.1", "tn.2"])
+
     # NMOS follower loads
     # Their sources share the middle diffusion of each piece, so the outputs carry half the junction area.
     follower_fingers = SIZES["follower"][3]
@@ -369,16 +391,22 @@ def stage_cell(name, first_stage=False):
 
     # PMOS loads and the R_L switches
     if first_stage:
-        loads = [("os_load", 3, "vcp", ["vdd.rail", "outp.3", "vdd.rail", "outp.3"]),
-                 ("os_trim", 2, "trim_rcv", ["vdd.rail", "outp.3", "vdd.rail"]),
-                 ("os_trim", 2, "trim_rcv", ["vdd.rail", "outn.3", "vdd.rail"]),
-                 ("os_load", 3, "vcp", ["vdd.rail", "outn.3", "vdd.rail", "outn.3"])]
+        loads = [("os_load", 3, "vcp", ["ls_p", "outp.3", "ls_p", "outp.3"]),
+                 ("os_trim", 2, "trim_rcv", ["lt_p", "outp.3", "lt_p"]),
+                 ("os_trim", 2, "trim_rcv", ["lt_n", "outn.3", "lt_n"]),
+                 ("os_load", 3, "vcp", ["ls_n", "outn.3", "ls_n", "outn.3"])]
+        switches = {side: [switch(size, source) for size, source in (("os_load_switch", f"ls_{side}"),
+                                                                     ("os_trim_switch", f"lt_{side}"))]
+                    for side in "pn"}
     else:
-        load_pieces = {"p": ("load", 2, "vcp", ["vdd.rail", "outp.3", "vdd.rail"]),
-                       "n": ("load", 2, "vcp", ["vdd.rail", "outn.3", "vdd.rail"])}
+        load_pieces = {"p": ("load", 2, "vcp", ["ls_p", "outp.3", "ls_p"]),
+                       "n": ("load", 2, "vcp", ["ls_n", "outn.3", "ls_n"])}
         loads = [load_pieces[n] for n in interleave("p", "n", SIZES["load"][3] // 2)]
+        switches = {side: [switch("load_switch", f"ls_{side}")] for side in "pn"}
+        del nets.lines["lt_p"], nets.lines["lt_n"]
     bulk = {"bulk": (VDD_RAIL, False)}
-    row = [dummy("switch") + (bulk,), ("switch", 2, "enb", ["vdd.rail", "rlp", "vdd.rail"])] + loads
+    row = [dummy("switch") + (bulk,), ("switch", 2, "enb", ["vdd.rail", "rlp", "vdd.rail"])]
+    row += switches["p"] + loads + switches["n"][::-1]
     row += [("switch", 2, "enb", ["vdd.rail", "rln", "vdd.rail"]), dummy("switch") + (bulk,)]
     end, _ = mos_row(cell, nets, 5.2, PMOS_ROW, row)
     rect(cell, PSD, 5.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, Y["pmos_top"] + 0.3)
@@ -394,10 +422,10 @@ def stage_cell(name, first_stage=False):
     for x in (x_sn, x_sp):
         via(cell, 1, x, y_rs)
         via(cell, 2, x, y_rs)
-    riser(cell, nets, x_sn, ["sn.1", "sn.2"])
-    riser(cell, nets, x_sp, ["sp.1", "sp.2"])
-    vline(cell, M3, x_sn, Y["sn.1"] - 0.2, y_rs + 0.2)
-    vline(cell, M3, x_sp, Y["sp.1"] - 0.2, y_rs + 0.2)
+    riser(cell, nets, x_sn, ["sn.2", "sn.3"])
+    riser(cell, nets, x_sp, ["sp.2", "sp.3"])
+    vline(cell, M3, x_sn, Y["sn.2"] - 0.2, y_rs + 0.2)
+    vline(cell, M3, x_sp, Y["sp.2"] - 0.2, y_rs + 0.2)
 
     # degeneration capacitor right of the neutralisation pair, bottom plate on sn
     # Both columns lie under the bottom plate, so the sp column climbs past its top edge and
@@ -408,7 +436,7 @@ def stage_cell(name, first_stage=False):
     if x_cs + width + 0.9 > right:
         raise SystemExit("layout: the degeneration capacitor overruns the cell")
     cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (x_cs, 1.5)))
-    stack(cell, 2, 5, x_sn, Y["sn.1"])
+    stack(cell, 2, 5, x_sn, Y["sn.2"])
     y_top = 1.5 + length + 1.8
     vline(cell, M3, x_sp, y_rs, y_top + 0.2)
     stack(cell, 3, 5, x_sp, y_top)
@@ -458,7 +486,8 @@ def stage_cell(name, first_stage=False):
     riser(cell, nets, statics + 0.8, ["nbias"], "nbias")
     riser(cell, nets, statics + 1.6, ["vcp"], "vcp")
     riser(cell, nets, statics + 2.4, ["enb"], "enb")
-    slots = ["nbias", "vcn", "vcp", "enb"]
+    riser(cell, nets, statics + 4.0, ["en"], "en")
+    slots = ["nbias", "vcn", "vcp", "enb", "en"]
     if first_stage:
         riser(cell, nets, statics + 3.2, ["trim_rcv"], "trim_rcv")
         x_cm, y_cm = x_rdn - 0.6, y_rd - 0.28
@@ -473,8 +502,14 @@ def stage_cell(name, first_stage=False):
         hline(cell, M4, track(slot), 0, right)
     nets.draw(cell)
     TAIL_TAPS[name] = {net: (sum(nets.reach[net]) / len(nets.reach[net]), nets.lines[net][0])
-                       for net in ("sp.1", "sn.1")}
+                       for net in ("sp.2", "sn.2")}
     return cell
+
+
+def switch(size, source):
+    """An enable switch piece from the vdd rail to a load's source line, gate on enb."""
+    fingers = SIZES[size][3]
+    return (size, fingers, "enb", (["vdd.rail", source] * fingers)[:fingers + 1])
 
 
 def tie_row(cell, placed, island, end, bottom, top, bar, right):
@@ -502,7 +537,8 @@ def servo_cell(name):
     servo = {"sd": ("servo_pair", 1, "cm", ["ts", "sd.1"]),
              "trim": ("servo_pair", 1, "vcm", ["ts", "trim.1"])}
     nmos = [dummy("feedback_tail") + (bulk,),
-            ("feedback_tail", feedback_tail, "nbias", (["vss.rail", "sf"] * feedback_tail)[:feedback_tail + 1])]
+            ("feedback_tail", feedback_tail, "nbias", (["vss.rail", "tf"] * feedback_tail)[:feedback_tail + 1]),
+            ("feedback_switch", SIZES["feedback_switch"][3], "en", ["tf", "sf", "tf"])]
     nmos += [feedback[n] for n in interleave("p", "n", SIZES["feedback_pair"][3])]
     nmos += [servo[n] for n in interleave("sd", "trim", SIZES["servo_pair"][3])]
     nmos += [("servo_tail", 1, "nbias", ["tse", "ts"]), ("servo_enable", 1, "en", ["vss.rail", "tse"]),
@@ -512,12 +548,13 @@ def servo_cell(name):
 
     # PMOS row: feedback sources, servo mirror, trim hold, inverter and rail switch
     bulk = {"bulk": (VDD_RAIL, False)}
-    sources = {"p": ("feedback_source", 2, "pbias", ["vdd.rail", "outp.2", "vdd.rail"]),
-               "n": ("feedback_source", 2, "pbias", ["vdd.rail", "outn.2", "vdd.rail"])}
+    sources = {"p": ("feedback_source", 2, "pbias", ["fsp", "outp.2", "fsp"]),
+               "n": ("feedback_source", 2, "pbias", ["fsn", "outn.2", "fsn"])}
     mirror = {"sd": ("servo_mirror", 1, "sd.2", ["vdd.rail", "sd.2"]),
               "trim": ("servo_mirror", 1, "sd.2", ["vdd.rail", "trim.2"])}
     pmos = [dummy("feedback_source") + (bulk,)]
     pmos += [sources[n] for n in interleave("p", "n", SIZES["feedback_source"][3] // 2)]
+    pmos += [("feedback_source_switch", 2, "enb.2", ["vdd.rail", source, "vdd.rail"]) for source in ("fsp", "fsn")]
     pmos += [mirror[n] for n in interleave("sd", "trim", SIZES["servo_mirror"][3])]
     pmos += [("servo_hold", 1, "en.2", ["vdd.rail", "trim.2"]), ("inverter_p", 1, "en.2", ["vdd.rail", "enb.2"]),
              ("rail_switch", SIZES["rail_switch"][3], "enb.2", ["vdd.rail", "vddn.2"] * 6 + ["vdd.rail"]),
@@ -527,8 +564,8 @@ def servo_cell(name):
     nmos_top = TAIL_ROW + max(finger(piece[0]) for piece in nmos)
     pmos_top = PMOS_ROW + max(finger(piece[0]) for piece in pmos)
     lines = stacked(nmos_top + 0.4, [(net, 0.7) for net in ("nbias", "en", "enb", "fbp", "fbn", "cm", "vcm", "tse",
-                                                            "ts", "sf", "sd.1", "trim.1", "outp.1", "outn.1")])
-    lines |= stacked(pmos_top + 0.3, [("pbias", 0.7), ("sd.2", 0.7), ("en.2", 0.7), ("outp.2", 0.7),
+                                                            "ts", "sf", "tf", "sd.1", "trim.1", "outp.1", "outn.1")])
+    lines |= stacked(pmos_top + 0.3, [("fsp", 0.7), ("fsn", 0.7), ("pbias", 0.7), ("sd.2", 0.7), ("en.2", 0.7), ("outp.2", 0.7),
                                       ("outn.2", 1.2), ("trim.2", 0.7), ("enb.2", 0.7)])
     lines["vddn.2"] = snap(PMOS_ROW + finger("rail_switch") + 0.5)
     width, length = CAPACITORS["servo"]
@@ -585,13 +622,13 @@ def servo_cell(name):
     # columns between the rows and to the tracks
     riser(cell, nets, x_trim, ["trim.1", "trim.2"])
     riser(cell, nets, x_trim + 1.0, ["sd.1", "sd.2"])
-    riser(cell, nets, x_trim + 2.0, ["en", "en.2"])
+    riser(cell, nets, x_trim + 2.0, ["en", "en.2"], "en")
     riser(cell, nets, x_trim + 3.0, ["enb", "enb.2"], "enb")
     riser(cell, nets, x_trim + 4.0, ["outp.1", "outp.2"], "out_p")
     riser(cell, nets, x_trim + 5.0, ["outn.1", "outn.2"], "out_n")
     riser(cell, nets, x_trim + 6.0, ["nbias"], "nbias")
     riser(cell, nets, x_trim + 7.0, ["cm"], "cm")
-    for slot in ("nbias", "vcn", "vcp", "enb", "out_p", "out_n", "cm"):
+    for slot in ("nbias", "vcn", "vcp", "enb", "en", "out_p", "out_n", "cm"):
         hline(cell, M4, track(slot), 0, right)
     nets.draw(cell, extend=[(net, 0.5) for net in PORT_LINES])
     return cell, nets, right
@@ -631,7 +668,7 @@ def core():
         rect(top, M1, x0, 0, x1, 1.4)
         rect(top, M1, x0, VDD_RAIL - 0.8, x1, VDD_RAIL + 0.8)
         rect(top, M2, x0, VDDN_BAND[0], x1, VDDN_BAND[1])
-        for slot in ("nbias", "vcn", "vcp", "enb"):
+        for slot in ("nbias", "vcn", "vcp", "enb", "en"):
             hline(top, M4, track(slot), x0, x1)
 
     def jumper(x, low, high):
