@@ -373,8 +373,10 @@ def stage_cell(name, first_stage=False):
     # tail switches, drains on sp and sn, sources on the tails' drains
     fingers = SIZES["tail_switch"][3]
     strips = {side: ([f"t{side}.2", f"s{side}.3"] * fingers)[:fingers + 1] for side in "pn"}
-    mos_row(cell, nets, SWITCH_X, Y["pair_row"],
-            [("tail_switch", fingers, "en", strips["p"]), ("tail_switch", fingers, "en", strips["n"])])
+    end, _ = mos_row(cell, nets, SWITCH_X, Y["pair_row"],
+                     [("tail_switch", fingers, "en", strips["p"]), ("tail_switch", fingers, "en", strips["n"])])
+    if end > right - 2.9:
+        raise SystemExit("layout: the tail switches reach their columns")
     riser(cell, nets, right - 2.5, ["tp.1", "tp.2"])
     riser(cell, nets, right - 1.9, ["tn.1", "tn.2"])
 
@@ -452,6 +454,8 @@ def stage_cell(name, first_stage=False):
     y_rd = top_head - divider_length - 0.28
     if y_rd - 0.43 < Y["pair_bulk"] + 0.4:
         raise SystemExit("layout: the output divider reaches the pair's tie bar")
+    if x_rdn + divider_width + 0.4 > SWITCH_X:
+        raise SystemExit("layout: the output divider reaches the tail switches")
     for x in (x_rdp, x_rdn):
         cell.add(gdstk.Reference(divider, (x, y_rd)))
     rect(cell, M1, x_rdp + 0.02, y_rd - 0.43, x_rdn + divider_width - 0.02, y_rd - 0.13)
