@@ -10,3 +10,16 @@ The first build drew 40.7 uA at ff_hot with en low. With the inter-stage clamps,
 | vga_dcoc | 0.02 uA | | | 0.02 uA |
 
 The "after" column comes from the same deck with the files of commit 3ac48f7 for vga_core and vga_bias and of the merged generator for vga_ctrl. The whole macro, with the drawn core extracted and the sequencer's buffers, then drew 1.75 uA at ff_hot (`signoff sim signoff/vga.toml pd --corner ff_hot`, files of commit c2c4a67). What remains in the core is mostly the leakage of the 36 R_L switches, about 32 nA each at 0.13 um.
+
+## With a switch on every branch
+
+With the enable switches on every tail and PMOS load and in the replica half-cell (doc/notes/core-enable-switches.md), the whole macro draws 1.57 uA at ff_hot (`signoff sim signoff/vga.toml pd --corner ff_hot --samples 0`, commit 80408e8). The same pd run with each analog block on its own supply source, averaged over 200 to 400 ns as the bench does (the run's deck edited by hand, not kept in the repository), splits it as follows:
+
+| Block | Commit 339eeb9 | Commit 80408e8 |
+|---|---|---|
+| vga_core | 0.86 uA | 0.84 uA |
+| vga_ctrl | 0.77 uA | 0.61 uA |
+| vga_bias | 0.09 uA | 0.09 uA |
+| vga_dcoc | 0.02 uA | 0.02 uA |
+
+The core's tails and loads were already nearly off with their gates at the rails, so the core's share falls by only 0.02 uA. Its remainder is still mostly the R_L switches' leakage. The replica half-cell's two new switches take 0.16 uA off the generator.
