@@ -251,13 +251,15 @@ Y = stacked(TAIL_ROW + finger("tail"), [
     ("vdd_rail", 1.6), ("pmos_row", 1.6),
     ("pmos_top", max(finger(size) for size in ("load", "switch", "os_load", "os_trim", "load_switch",
                                                "os_load_switch", "os_trim_switch"))),
-    ("ls_p", 0.8), ("ls_n", 0.7), ("lt_p", 0.7), ("lt_n", 0.7), ("vcp", 0.8), ("enb", 0.7), ("trim_rcv", 0.7), ("outp.3", 0.7), ("outn.3", 1.2)])
+    ("ls_p", 0.8), ("ls_n", 0.7), ("lt_p", 0.7), ("lt_n", 0.7),
+    ("vcp", 0.8), ("enb", 0.7), ("trim_rcv", 0.7), ("outp.3", 0.7), ("outn.3", 1.2)])
 VDD_RAIL, PMOS_ROW = Y["vdd_rail"], Y["pmos_row"]
 
 # The tail switches sit in the pair row right of the output divider, where the row is empty, so
 # the cell keeps the tail row's width. Their lines lie above that part of the row only.
 SWITCH_X = 29.9
-SWITCH_LINES = stacked(Y["pair_top"], [("en", 0.8), ("tp.2", 0.7), ("tn.2", 0.7), ("sp.3", 0.7), ("sn.3", 0.7)])
+SWITCH_LINES = stacked(Y["pair_top"], [("en", 0.8), ("tp.2", 0.7), ("tn.2", 0.7), ("sp.3", 0.7),
+                                       ("sn.3", 0.7)])
 TRACK_BASE = Y["follower_row"] + 1.1
 # The input columns carry the neutralisation capacitors on their left, spaced so that each
 # capacitor's TopMetal1 keeps the 1.64 um TM1.b space from its neighbour's top-plate via.
@@ -391,7 +393,7 @@ def stage_cell(name, first_stage=False):
     end, placed = mos_row(cell, nets, 6.6, Y["follower_row"], row)
     tie_row(cell, placed, 5.2, end, Y["follower_row"], Y["follower_top"], Y["follower_bulk"], right)
 
-    # PMOS loads and the R_L switches
+    # PMOS loads, their enable switches and the R_L switches
     if first_stage:
         loads = [("os_load", 3, "vcp", ["ls_p", "outp.3", "ls_p", "outp.3"]),
                  ("os_trim", 2, "trim_rcv", ["lt_p", "outp.3", "lt_p"]),
@@ -533,7 +535,7 @@ def servo_cell(name):
     cell = gdstk.Cell(name)
     nets = Nets()
 
-    # NMOS row: feedback tail and pair, servo pair and tail, inverter, clamps
+    # NMOS row: feedback tail, its switch and pair, servo pair and tail, inverter, clamps
     bulk = {"bulk": (0.7, False)}
     feedback_tail = SIZES["feedback_tail"][3]
     feedback = {"p": ("feedback_pair", 1, "fbp", ["sf", "outp.1"]),
@@ -550,7 +552,7 @@ def servo_cell(name):
              ("clamp", 1, "enb", ["vss.rail", "outp.1"]), ("clamp", 1, "enb", ["vss.rail", "outn.1"]),
              dummy("clamp") + (bulk,)]
 
-    # PMOS row: feedback sources, servo mirror, trim hold, inverter and rail switch
+    # PMOS row: feedback sources and their switches, servo mirror, trim hold, inverter and rail switch
     bulk = {"bulk": (VDD_RAIL, False)}
     sources = {"p": ("feedback_source", 2, "pbias", ["fsp", "outp.2", "fsp"]),
                "n": ("feedback_source", 2, "pbias", ["fsn", "outn.2", "fsn"])}
@@ -558,7 +560,8 @@ def servo_cell(name):
               "trim": ("servo_mirror", 1, "sd.2", ["vdd.rail", "trim.2"])}
     pmos = [dummy("feedback_source") + (bulk,)]
     pmos += [sources[n] for n in interleave("p", "n", SIZES["feedback_source"][3] // 2)]
-    pmos += [("feedback_source_switch", 2, "enb.2", ["vdd.rail", source, "vdd.rail"]) for source in ("fsp", "fsn")]
+    pmos += [("feedback_source_switch", 2, "enb.2", ["vdd.rail", source, "vdd.rail"])
+             for source in ("fsp", "fsn")]
     pmos += [mirror[n] for n in interleave("sd", "trim", SIZES["servo_mirror"][3])]
     pmos += [("servo_hold", 1, "en.2", ["vdd.rail", "trim.2"]), ("inverter_p", 1, "en.2", ["vdd.rail", "enb.2"]),
              ("rail_switch", SIZES["rail_switch"][3], "enb.2", ["vdd.rail", "vddn.2"] * 6 + ["vdd.rail"]),
@@ -569,8 +572,8 @@ def servo_cell(name):
     pmos_top = PMOS_ROW + max(finger(piece[0]) for piece in pmos)
     lines = stacked(nmos_top + 0.4, [(net, 0.7) for net in ("nbias", "en", "enb", "fbp", "fbn", "cm", "vcm", "tse",
                                                             "ts", "sf", "tf", "sd.1", "trim.1", "outp.1", "outn.1")])
-    lines |= stacked(pmos_top + 0.3, [("fsp", 0.7), ("fsn", 0.7), ("pbias", 0.7), ("sd.2", 0.7), ("en.2", 0.7), ("outp.2", 0.7),
-                                      ("outn.2", 1.2), ("trim.2", 0.7), ("enb.2", 0.7)])
+    lines |= stacked(pmos_top + 0.3, [("fsp", 0.7), ("fsn", 0.7), ("pbias", 0.7), ("sd.2", 0.7), ("en.2", 0.7),
+                                      ("outp.2", 0.7), ("outn.2", 1.2), ("trim.2", 0.7), ("enb.2", 0.7)])
     lines["vddn.2"] = snap(PMOS_ROW + finger("rail_switch") + 0.5)
     width, length = CAPACITORS["servo"]
     x_trim = 1.5 + width + 1.4
