@@ -178,7 +178,7 @@ XM10 outn fbn sf vss sg13_lv_nmos w=17u l=0.5u ng=2
 * feedback pair tail
 * 33 uA at the tails' 1 uA/um, drawn in their 11 um fingers because narrower fingers carry about 11% less
 XM11 tf nbias vss vss sg13_lv_nmos w=33u l=1u ng=3
-* feedback tail enable switch at the tail switches' density, in the tail's 11 um fingers
+* feedback tail enable switch near the tail switches' density, in the tail's 11 um fingers
 XM11S sf en tf vss sg13_lv_nmos w=22u l=0.13u ng=2
 
 * feedback pair sources
