@@ -19,13 +19,16 @@ The headroom bench reads each load and tail current from a copy of the device, w
 
 ## Figures
 
-Every figure below is from `signoff sim signoff/vga.toml BENCH --corner CORNER --samples 0` on the extracted core, except core_bandwidth, which is from `signoff run signoff/vga_core.toml`. "Before" is commit 339eeb9, "after" is commit 80408e8.
+Every figure below is from `signoff sim signoff/vga.toml BENCH --corner CORNER --samples 0` on the extracted core, except core_bandwidth, which is from `signoff run signoff/vga_core.toml -j 2`. "Before" is commit 339eeb9, "after" is commit 80408e8. The ss_hot gain, the stability run and the last core_bandwidth run were made on commit 3827c07, whose circuit and drawn core equal those of 80408e8.
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
 | gain span | tt | 23.71 dB | 23.75 dB |
 | maximum gain | tt | 18.17 dB | 18.18 dB |
 | best-fit gain error | tt | 0.106 dB | 0.114 dB |
+| gain span | ss_hot | 22.67 dB | 22.73 dB |
+| maximum gain | ss_hot | 16.60 dB | 16.61 dB |
+| best-fit gain error | ss_hot | 0.324 dB | 0.392 dB |
 | tail headroom | ss_cold | 164.1 mV | 162.8 mV |
 | tail headroom | ff_hot | 296.7 mV | 294.6 mV |
 | current balance | ss_cold | 25.09% | 25.44% |
@@ -34,12 +37,15 @@ Every figure below is from `signoff sim signoff/vga.toml BENCH --corner CORNER -
 | output common-mode move | ff_hot | 2.74 mV | 3.02 mV |
 | power-down current (pd) | ff_hot | 1.75 uA | 1.57 uA |
 | bandwidth at maximum gain (ac) | ss_cold | 327.6 MHz | 329.8 MHz |
+| smallest phase margin (stability) | ff_cold | 50.33 deg | 49.96 deg |
 
 On the core's own configuration the drawn core passes DRC and LVS, the planted layout fault is caught, and core_bandwidth is 378.1 MHz at tt, 329.8 MHz at ss_cold, 339.8 MHz at ss_hot, 411.1 MHz at ff_cold and 411.9 MHz at ff_hot (limit 300 MHz).
 
 Under mismatch at tt, the first two of the ten fixed-seed samples gave a best-fit error of 0.62 and 0.73 dB, a span of 22.4 and 25.4 dB and a maximum gain of 18.41 and 18.53 dB (`signoff sim signoff/vga.toml gain --corner tt --samples 2`, commit 80408e8). The draws are not those of earlier runs, because devices were added.
 
-The headroom figures before and after come from different versions of the headroom bench, so the 1.3 mV and 2.1 mV falls in tail headroom are the switches' drops.
+The smallest phase margin is the vcp servo's at the low end of the control range. It stays above the 45 degree limit but falls 0.04 degrees short of the 50 degree target, and the servo's compensation was not retuned.
+
+The headroom figures before and after come from different versions of the headroom bench, so the 1.3 mV and 2.1 mV falls in tail headroom are mostly the switches' drops.
 
 ## LVS failure on the first drawing
 
@@ -47,4 +53,4 @@ The first drawing of the switches failed LVS (`signoff extract signoff/vga_core.
 
 ## Not covered
 
-The whole-macro transients (wake, control_step, restart), the stability bench and mismatch samples 3 to 10 were not rerun. The en pin now drives about 1.1 mm of 0.13u NMOS gate in the tail switches (about 2 pF, by hand), and enb drives about 0.8 mm of PMOS gate, which the 4u/2u enable inverter still switches within 1.2 ns at ss_cold (a deck of the inverter with that load, not kept in the repository).
+The whole-macro transients (wake, control_step, restart), the stability bench at corners other than ff_cold and mismatch samples 3 to 10 were not rerun. The en pin now drives about 1.1 mm of 0.13u NMOS gate in the tail switches (about 2 pF, by hand), and enb drives about 0.8 mm of PMOS gate, which the 4u/2u enable inverter still switches within 1.2 ns at ss_cold (a deck of the inverter with that load, not kept in the repository).
