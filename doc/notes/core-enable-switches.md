@@ -43,7 +43,7 @@ On the core's own configuration the drawn core passes DRC and LVS, the planted l
 
 Under mismatch at tt, the first two of the ten fixed-seed samples gave a best-fit error of 0.62 and 0.73 dB, a span of 22.4 and 25.4 dB and a maximum gain of 18.41 and 18.53 dB (`signoff sim signoff/vga.toml gain --corner tt --samples 2`, commit 80408e8). The draws are not those of earlier runs, because devices were added.
 
-The smallest phase margin is the vcp servo's at the low end of the control range. It stays above the 45 degree limit but falls 0.04 degrees short of the 50 degree target, and the servo's compensation was not retuned.
+The smallest phase margin is the vcp servo's at the low end of the control range. At ff_cold it stays above the 45 degree limit but falls 0.04 degrees short of the 50 degree target, and the servo's compensation was not retuned. The other corners gave 51.87 degrees at tt, 50.50 at ss_cold, 53.17 at ss_hot and 50.85 at ff_hot (same command, commit 3827c07).
 
 The headroom figures before and after come from different versions of the headroom bench, so the 1.3 mV and 2.1 mV falls in tail headroom are mostly the switches' drops.
 
@@ -53,4 +53,4 @@ The first drawing of the switches failed LVS (`signoff extract signoff/vga_core.
 
 ## Not covered
 
-The whole-macro transients (wake, control_step, restart), the stability bench at corners other than ff_cold and mismatch samples 3 to 10 were not rerun. The en pin now drives about 1.1 mm of 0.13u NMOS gate in the tail switches (about 2 pF, by hand), and enb drives about 0.8 mm of PMOS gate, which the 4u/2u enable inverter still switches within 1.2 ns at ss_cold (a deck of the inverter with that load, not kept in the repository).
+The whole-macro transients (wake, control_step, restart) and mismatch samples 3 to 10 were not rerun. The en pin now drives 1.14 mm of 0.13u NMOS gate in the tail switches of the core and the replica, which is 1.8 pF at tt with the switches on (an AC deck of the switches alone, not kept in the repository), and enb drives about 0.8 mm of PMOS gate, which the 4u/2u enable inverter still switches within 1.2 ns at ss_cold (a deck of the inverter with that load, not kept in the repository).
