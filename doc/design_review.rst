@@ -159,7 +159,8 @@ calculated). R24 to R29 come from running that build at conditions that no bench
        pair gates float to vdd through the previous stage's R_L.
      - Serious
      - The inter-stage nodes are clamped to vss with en low, and every remaining branch has a
-       switch of its own.
+       switch of its own: an NMOS at each tail's drain and a PMOS at each PMOS load's source,
+       the replica half-cell's too (``doc/notes/core-enable-switches.md``).
      - Row ``powerdown_current`` at ff_hot, with the breakdown by block in
        ``doc/notes/powerdown-current.md``.
    * - R19
@@ -240,5 +241,6 @@ calculated). R24 to R29 come from running that build at conditions that no bench
        record, so the wake time was judged against an unsettled value.
      - Minor
      - The wake measurement fails when the gain of the record's last 0.5 us moves by more than
-       0.1 dB, and the record is long enough to settle.
+       0.1 dB, and the record runs 4 us. S1's servo capacitor is tied to vcp, so the trim no
+       longer travels from vdd at every wake-up (``doc/notes/vga_core-s1-servo-wake.md``).
      - Rows ``wake`` and ``wake_mismatch``.

@@ -27,4 +27,4 @@ After that the gain at ss_cold and vctrl 0.1 V still rang by 0.15 dB between 2.5
 | capacitor to vcp, 4 us record, schematic | 1.61 us | 0.012 dB | schematic |
 | capacitor to vcp, 4 us record, extracted | 1.60 us | 0.013 dB | extracted core |
 
-The runs are `signoff sim signoff/vga.toml wake --corner ss_cold --samples 0 --at vctrl=0.1` (with `--schematic` where marked) on the files of the commit that moved the capacitor. A copy with an ideal source lifting the offset loop's start-up clamps by 0.5 V changed the drift by less than 0.01 dB, so the offset loop's slow common-mode start does not set the wake time.
+The runs are `signoff sim signoff/vga.toml wake --corner ss_cold --samples 0 --at vctrl=0.1` (with `--schematic` where marked) on the files of commit 87a4b45, before the enable switches were added to the core. A copy with an ideal source lifting the offset loop's start-up clamps by 0.5 V changed the drift by less than 0.01 dB, so the offset loop's slow common-mode start does not set the wake time.
