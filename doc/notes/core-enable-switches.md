@@ -54,3 +54,5 @@ The first drawing of the switches failed LVS (`signoff extract signoff/vga_core.
 ## Not covered
 
 The whole-macro transients (wake, control_step, restart) and mismatch samples 3 to 10 were not rerun. The en pin now drives 1.14 mm of 0.13u NMOS gate in the tail switches of the core and the replica, which is 1.8 pF at tt with the switches on (an AC deck of the switches alone, not kept in the repository), and enb drives about 0.8 mm of PMOS gate, which the 4u/2u enable inverter still switches within 1.2 ns at ss_cold (a deck of the inverter with that load, not kept in the repository).
+
+The whole `.ci/run` on a clean clone of commit 36f86b2, which holds these switches and S1's servo capacitor on vcp, then ran every row with them. Its figures are in the README, and the one new miss, the best-fit error of one mismatch sample, is in doc/notes/gain-error-mismatch-switches.md.
