@@ -12,6 +12,6 @@ The control_step bench steps vctrl among 0.1, 0.5 and 0.9 V and times each step 
 
 The figures come from the whole `.ci/run` on a clean clone of commit 36f86b2, extracted core. The earlier figure of 1.14 us at ss_cold (commit 421a7df, S1's servo at 2 uA) is in the history of signoff/pending.
 
-Steps up to maximum gain are the slowest. Near the top of the range the NMOS loads carry little current, so the gain is set by the small difference between the PMOS loads' current and the tail's. That difference follows the generator's vcp servo and vcn loop and S1's common-mode servo, whose crossings lie near 1 MHz at the slow corners (stability bench), so the last 0.5 dB takes about three of their time constants. The cause has not been taken further. A faster generator would need both of its loops moved to higher crossings together, because they share the replica node and ring against each other at the low-gain end (doc/notes/vga_core-s1-servo-wake.md).
+Steps up to maximum gain are the slowest. The likely cause, not yet shown by a run, is that near the top of the range the NMOS loads carry only the small difference between the tail's current and the PMOS loads' and R_L's, so the gain there follows the generator's vcp servo and vcn loop and S1's common-mode servo, whose crossings lie near 1 MHz at ss_cold (stability bench on the files of commit 339eeb9), so the last 0.5 dB takes about three of their time constants. The cause has not been taken further. A faster generator would need both of its loops moved to higher crossings together, because they share the replica node and ring against each other at the low-gain end (doc/notes/vga_core-s1-servo-wake.md).
 
 The project row control_step is held at 1.35 us, the figure reached, and the README states that the aim is missed.
