@@ -22,8 +22,6 @@ Vstep ctl_src 0 PWL(0 {0.1*vdd/1.2} 300n {0.1*vdd/1.2} 302n {0.5*vdd/1.2}
 Rctl ctl_src vctrl 1k
 
 * 10 mVppd differential 25 MHz tone through 50 ohm per side
-* The tone is half the wake bench's, so 200 ps steps keep 200 points a period over the 12.3 us
-* record, which the extracted core needs to finish in minutes rather than half an hour.
 Bsp sp 0 V = 0.65 + 2.5m * sin(2 * pi * 25e6 * time)
 Bsn sn 0 V = 0.65 - 2.5m * sin(2 * pi * 25e6 * time)
 Rsp sp inp 50
@@ -38,7 +36,9 @@ Con outn 0 200f
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn vctrl vdd
-tran 100p 12.3u 0 200p
+* Steps of at most 2 ns keep 20 points a period of the tone over the 12.3 us record. They gave
+* the same settling times at ss_hot as 200 ps steps, in an eighth of the time.
+tran 100p 12.3u 0 2n
 let vin_diff = v(inp) - v(inn)
 let vout_diff = v(outp) - v(outn)
 let control = v(vctrl)

@@ -30,7 +30,7 @@ Cready ready 0 5f
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn ready vdd
-tran 50p 2.5u 0 100p
+tran 50p 2.5u 0 1n
 let vin_diff = v(inp) - v(inn)
 let vout_diff = v(outp) - v(outn)
 let ready_level = v(ready)

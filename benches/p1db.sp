@@ -26,7 +26,7 @@ Con outn 0 200f
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn
-tran 20p 1080n 0 50p
+tran 20p 1080n 0 200p
 let vin_diff = v(inp) - v(inn)
 let vout_diff = v(outp) - v(outn)
 wrdata p1db.dat vin_diff vout_diff

@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 save inp inn outp outn ready
 * The record runs 3.9 us after the second enable, as the wake bench's does after its one.
-tran 50p 4.4u 0 100p
+tran 50p 4.4u 0 1n
 let vin_diff = v(inp) - v(inn)
 let vout_diff = v(outp) - v(outn)
 wrdata restart.dat vin_diff vout_diff

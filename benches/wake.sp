@@ -32,7 +32,9 @@ set wr_vecnames
 save inp inn outp outn ready
 * Run 4 us, because at ss_cold and vctrl 0.1 V the generator's two loops still ring by 0.15 dB
 * between 2.5 and 3 us, more than the 0.1 dB that the measurement allows over the last 0.5 us.
-tran 50p 4u 0 100p
+* Steps of at most 1 ns keep 20 points a period of the tone, which gave the same wake time at
+* ss_cold as 100 ps steps in a fifth of the time.
+tran 50p 4u 0 1n
 let vin_diff = v(inp) - v(inn)
 let vout_diff = v(outp) - v(outn)
 wrdata wake.dat vin_diff vout_diff

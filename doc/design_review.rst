@@ -100,7 +100,8 @@ calculated). R24 to R29 come from running that build at conditions that no bench
      - Whole-macro transients cost minutes each, and the rows need dozens of them.
      - Minor
      - Transients only as long as the gain needs to settle (4 us for wake-up, 4.4 us for the
-       restart), parallel runs, and no planted fault on the wake bench.
+       restart), time steps of at most a twentieth of the tone's period, parallel runs, and no
+       planted fault on the wake bench.
      - The CI duration recorded in the README.
    * - R11
      - The noise and power budgets left out the split tails, the feedback pair and the offset
