@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from vga_measure.dataio import read_table  # noqa: E402
+
+# The PNG files in doc/ are written by this script (make plots) from a whole sign-off run and
+# committed with it; never edit them by hand.
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SIZE = (6.0, 3.6)
+
+
+def finish(figure, path, run):
+    figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"plots: wrote {path}", flush=True)
+
+
+def gain_plot(spec, path, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = read_table(spec / "gain" / corner / "gain.dat")
+        axes.plot(table["vctrl"], table["gain_db"], label=corner)
+    axes.set_xlabel("vctrl scaled to 1.2 V supply (V)")
+    axes.set_ylabel("gain at 50 MHz (dB)")
+    axes.set_title("Gain against control, extracted core")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, path, run)
+
+
+def ac_plot(spec, path, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = read_table(spec / "ac" / corner / "ac.dat")
+        axes.semilogx(table["frequency"], table["mag_db"], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Frequency response at maximum gain, extracted core")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, path, run)
+
+
+def wake_plot(spec, path, run):
+    table = read_table(spec / "wake" / "tt_vctrl_0.5" / "wake.dat")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(table["time"] * 1e6, table["vout_diff"] * 1e3, linewidth=0.4)
+    axes.axvline(0.1, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("time (us), en rises at 0.1 us")
+    axes.set_ylabel("differential output (mV)")
+    axes.set_title("Wake-up at tt, vctrl 0.5 V, 10 mVppd 50 MHz input")
+    axes.grid(True, alpha=0.3)
+    finish(figure, path, run)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run.")
+    parser.add_argument("--spec", default="build/signoff/vga/spec", help="the run's spec folder")
+    parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--run", required=True, help="the run's name, printed on every plot")
+    args = parser.parse_args()
+
+    # Draw each plot from the run's own records
+    spec, out = Path(args.spec), Path(args.out)
+    if not spec.is_dir():
+        raise SystemExit(f"plots: {spec} is not a sign-off run's spec folder")
+    gain_plot(spec, out / "gain_vs_vctrl.png", args.run)
+    ac_plot(spec, out / "ac_max_gain.png", args.run)
+    wake_plot(spec, out / "wake_tt.png", args.run)
+
+
+if __name__ == "__main__":
+    main()
