@@ -103,8 +103,17 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 | `make layout-plot` | renders the layout into doc/vga_core_layout.png |
 | `make crossings` | runs the blocks' shortest benches at the corner crossings of benches/crossings.toml and the gain and headroom benches at input common modes of 0.60 and 0.70 V, outside CI |
 | `make gmid` | rebuilds the gm/ID tables in build/gmid |
+| `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow, into build/flow |
 
 `signoff sim signoff/vga.toml BENCH --corner tt` runs one bench at one corner while you work.
+
+### Sequencer flow
+
+`make flow` runs scripts/flow.sh, which takes rtl/vga_seq.sv through the OpenROAD-flow-scripts in `$FLOW_HOME` for the ihp-sg13g2 platform, from synthesis to a routed GDS. The design's files are in flow/ (config.mk, constraint.sdc, the track and global-routing set-up and timing.tcl). Every output goes to build/flow, and the tools run on two threads. clk is constrained at 50 MHz. en and bias_ok are asynchronous, so their hold and removal checks are false paths.
+
+The flow repairs the design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a 5% derate on cells and nets. After routing, the script checks the GDS with the kit's minimal KLayout deck and times the extracted layout at both corners into reports/ihp-sg13g2/vga_seq/base/6_corner_timing.rpt. The deck's density rules are left out, because they apply to the whole chip after fill and not to a bare block. The flow's own `make lvs` fails as installed and is not run.
+
+The flow bench (benches/flow.py) runs the same script and prints setup_slack_ns and hold_slack_ns, the worst over both corners, and violations, the router's DRC and antenna violations plus the KLayout markers. The sequencer_setup_slack, sequencer_hold_slack and sequencer_route rows judge them. Setup includes recovery checks and hold includes removal checks. Run it alone with `signoff sim signoff/vga.toml flow`. doc/notes/sequencer-flow.md gives its figures.
 
 ## Documents
 
