@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq gmid layout layout-plot flow signoff test pytest crossings clean
+.PHONY: all seq gmid layout layout-plot plots flow signoff test pytest crossings clean
 
 all: seq signoff
 
@@ -23,6 +23,10 @@ layout:
 # picture of the drawn core for the documents
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/vga_core.gds doc/vga_core_layout.png
+
+# datasheet plots from the last whole run, named by RUN
+plots:
+	$(PYTHON) scripts/plots.py --run "$(RUN)"
 
 # sequencer through the kit's stock OpenROAD flow, into build/flow
 flow:
