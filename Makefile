@@ -4,9 +4,9 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq gmid layout layout-plot signoff test pytest crossings clean
+.PHONY: all seq model gmid layout layout-plot signoff test pytest crossings clean
 
-all: seq signoff
+all: seq model signoff
 
 # compile the sequencer for Icarus and ngspice's d_cosim
 seq: build/vga_seq.vvp
@@ -14,6 +14,13 @@ seq: build/vga_seq.vvp
 build/vga_seq.vvp: rtl/vga_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# behavioural model for ngspice
+model: build/vga.osdi
+
+build/vga.osdi: model/vga.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # drawn core, through KLayout's Python, which carries the kit's PCells
 layout:
@@ -29,7 +36,7 @@ gmid:
 	$(PYTHON) scripts/gmid.py --corners tt ss_cold ss_hot ff_cold ff_hot
 
 # main job: sign-off of every configuration
-signoff: seq layout
+signoff: seq model layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config || exit 1; \
