@@ -203,7 +203,7 @@ def fit_stage_gain(current, gain, phi_t):
     return best
 
 
-def fit_tanh_limit(vin, vout, span=0.5):
+def fit_tanh_limit(vin, vout, span=0.2):
     """Fit vout = A V_L tanh(vin / V_L) to a DC transfer curve.
 
     Uses the points whose gain has fallen by less than span (as a fraction of
