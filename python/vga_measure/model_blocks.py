@@ -209,12 +209,12 @@ def fit_model(corner, generator, grid, core):
     report.append(f"load law: I_spec {load['i_spec'] * 1e6:.2f} uA, V_T {load['v_t']:.4f} V, n {load['n']:.3f}, "
                   f"U {load['u'] * 1e3:.2f} mV, worst {load['error'] * 100:.2f}%")
 
-    # R_L and PMOS load from the unit's supply current (per side)
-    branch = fit_supply_branch(grid["vcp"], grid["vout"], grid["supply"], vdd)
-    params.update(rl_g=branch["g_l"], pmos_beta=branch["beta"], pmos_vt=branch["v_tp"], pmos_lambda=branch["lam"])
+    # R_L and PMOS load from the unit's supply current (per side), near the generator's common mode
     near = np.abs(grid["vout"] - grid["vcm"]) < 0.03
-    if near.sum() < 3:
-        raise RuntimeError("too few grid points near the common mode to read the tail current")
+    if near.sum() < 12:
+        raise RuntimeError(f"only {near.sum()} grid points lie within 30 mV of the common mode")
+    branch = fit_supply_branch(grid["vcp"][near], grid["vout"][near], grid["supply"][near], vdd)
+    params.update(rl_g=branch["g_l"], pmos_beta=branch["beta"], pmos_vt=branch["v_tp"], pmos_lambda=branch["lam"])
     params["tail"] = float(np.mean(grid["tail"][near]))
     report.append(f"supply branch: R_L {1 / branch['g_l'] / 1e3:.2f} kohm, beta {branch['beta'] * 1e3:.3f} mA/V2, "
                   f"V_TP {branch['v_tp']:.4f} V, lambda {branch['lam']:.3f}, worst {branch['error'] * 1e9:.0f} nA; "

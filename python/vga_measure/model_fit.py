@@ -121,13 +121,13 @@ def fit_supply_branch(vcp, vout, current, vdd):
         (half_beta, half_beta_lam, g_l), residual = _least_squares(
             [overdrive ** 2, overdrive ** 2 * drop, drop], current)
         error = float(np.max(np.abs(residual)))
-        if half_beta <= 0:
+        if half_beta <= 0 or g_l < 0:
             continue
         if best is None or error < best["error"]:
             best = {"g_l": float(g_l), "beta": float(2 * half_beta), "v_tp": float(v_tp),
                     "lam": float(half_beta_lam / half_beta), "error": error}
     if best is None:
-        raise ValueError("no threshold gives a PMOS current that rises with its gate drive")
+        raise ValueError("no threshold gives a PMOS current that rises with its gate drive and a positive R_L")
     return best
 
 
