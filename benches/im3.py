@@ -58,15 +58,16 @@ def deck(corner, params, sources, analysis):
 
 def tone_gains(corner, params):
     sources = ["Vsp sp cm dc 0 ac 0.5", "Vsn sn cm dc 0 ac -0.5"]
-    analysis = [f"ac lin 2 {TONES[0]:g} {TONES[1]:g}",
+    analysis = [f"ac lin 11 {TONES[0]:g} {TONES[1]:g}",
                 "let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
                 "wrdata im3_gain.dat gain"]
     run_deck(corner.folder, "im3_gain", deck(corner, params, sources, analysis), ["im3_gain.dat"])
     table = read_table(corner.folder / "im3_gain.dat")
+    freq = np.real(table["frequency"])
     gains = np.abs(table["gain"])
-    if len(gains) != 2 or np.any(gains <= 0):
+    if len(gains) != 11 or not np.allclose(freq[[0, -1]], TONES) or np.any(gains <= 0):
         raise RuntimeError("im3_gain.dat does not hold the gain at both tones")
-    return gains
+    return gains[[0, -1]]
 
 
 def two_tone(corner, params, gains):
