@@ -5,7 +5,7 @@ import pytest
 
 from vga_measure.model_fit import (ekv_current, fit_conductance, fit_generator, fit_load_current,
                                    fit_stage_gain, fit_stage_response, fit_supply_branch, fit_tanh_limit,
-                                   generator_current, largest_difference, load_conductance_ratio, low_corner,
+                                   generator_current, input_noise, largest_difference, load_conductance_ratio, low_corner,
                                    stage_response, supply_branch_current)
 
 PHI_T = 0.02585
@@ -189,3 +189,18 @@ def test_largest_difference_both_orders(swap):
 def test_largest_difference_refuses_short_curve():
     with pytest.raises(ValueError):
         largest_difference(np.linspace(0.1, 0.9, 9), np.zeros(9), np.zeros(8))
+
+
+def test_input_noise_known_answer():
+    print("noise: 8 nV/rtHz behind 100 ohm at 27 C")
+    freq = np.logspace(6, 8, 41)
+    source = 4 * 1.380649e-23 * 300.15 * 100
+    density = np.full_like(freq, np.sqrt(8e-9 ** 2 + source))
+    assert input_noise(freq, density, 10e6, 100.0, 27) == pytest.approx(8e-9, rel=0.001)
+    assert input_noise(freq, 2 * density, 10e6, 100.0, 27) > 15e-9
+
+
+def test_input_noise_refuses_point_outside_sweep():
+    freq = np.logspace(6, 8, 41)
+    with pytest.raises(ValueError):
+        input_noise(freq, np.full_like(freq, 8e-9), 1e9, 100.0, 27)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from .dataio import read_table
-from .model_fit import (generator_current, fit_conductance, fit_generator, fit_load_current, fit_stage_gain, fit_stage_response,
+from .model_fit import (generator_current, input_noise, fit_conductance, fit_generator, fit_load_current, fit_stage_gain, fit_stage_response,
                         fit_supply_branch, fit_tanh_limit, ekv_current, low_corner,
                         load_conductance_ratio, supply_branch_current, thermal_voltage)
 from .spice import run_deck, unit_cell_text
@@ -14,6 +14,7 @@ STAGE_SETTINGS = (0.9, 0.7, 0.5, 0.3, 0.1)
 GRID_VCN_POINTS = 31
 GRID_VCP_POINTS = 6
 AC_SWEEP = "ac dec 20 1e5 1e10"
+NOISE_POINT = 10e6
 
 
 def _deck(corner, title, body):
@@ -156,7 +157,9 @@ def simulate_core(corner, generator):
     """
     levels = [at_control(generator, control, corner.vdd) for control in STAGE_SETTINGS]
     lines = ["save inp inn xcore.s1p xcore.s1n xcore.s2p xcore.s2n outp outn i(Vdd)",
-             "op", "let idd = -i(Vdd)", "wrdata model_core_op.dat idd", "destroy"]
+             "op", "let idd = -i(Vdd)", "wrdata model_core_op.dat idd", "destroy",
+             "noise v(outp, outn) Vsig dec 20 1e6 1e8", "setplot noise1",
+             "wrdata model_core_noise.dat inoise_spectrum", "destroy all"]
     names = []
     for k, level in enumerate(levels):
         lines += [f"alter Vcn dc = {level['vcn']:.6f}", f"alter Vcp dc = {level['vcp']:.6f}"]
@@ -177,15 +180,16 @@ def simulate_core(corner, generator):
         "* cascade and offset loop, 50 ohm source and 200 fF sampler",
         "XDCOC outp outn fbp fbn cmfb cmfb fast en nbias pbias vdd 0 vga_dcoc",
         "XCORE inp inn outp outn fbp fbn vcn vcp vcm trim trim nbias pbias en vdd 0 vga_core",
-        "Vsp sp 0 0.65 ac 0.5",
-        "Vsn sn 0 0.65 ac -0.5",
+        "* one floating source, because .noise refers to one input",
+        "Vcmi cmi 0 0.65",
+        "Vsig sp cmi dc 0 ac 1",
         "Rsp sp inp 50",
-        "Rsn sn inn 50",
+        "Rsn cmi inn 50",
         "Cop outp 0 200f",
         "Con outn 0 200f",
         _control(lines),
     ])
-    outputs = ["model_core_op.dat"] + names + ["model_core_fast.dat"]
+    outputs = ["model_core_op.dat", "model_core_noise.dat"] + names + ["model_core_fast.dat"]
     run_deck(corner.folder, "model_core", _deck(corner, "Core stages and offset loop", body), outputs)
     settings = []
     for name in names:
@@ -193,7 +197,9 @@ def simulate_core(corner, generator):
         settings.append(table)
     fast = _read(corner.folder, "model_core_fast.dat")
     idd = float(_read(corner.folder, "model_core_op.dat")["idd"][0])
-    return {"settings": settings, "fast": fast, "levels": levels, "idd": idd}
+    noise = _read(corner.folder, "model_core_noise.dat")
+    return {"settings": settings, "fast": fast, "levels": levels, "idd": idd,
+            "noise_freq": np.real(noise["frequency"]), "noise": np.real(noise["inoise_spectrum"])}
 
 
 def fit_model(corner, generator, grid, core):
@@ -269,6 +275,11 @@ def fit_model(corner, generator, grid, core):
     fast = low_corner(freq, core["fast"]["total"])
     params.update(dcoc_corner=released, dcoc_fast_ratio=fast / released)
     report.append(f"offset loop: corner {released / 1e6:.3f} MHz released, {fast / 1e6:.3f} MHz fast")
+
+    # Input-referred noise at 10 MHz, less the two 50 ohm sources
+    density = input_noise(core["noise_freq"], core["noise"], NOISE_POINT, 100.0, corner.temp)
+    params["noise_density"] = density
+    report.append(f"noise: {density * 1e9:.2f} nV/rtHz at {NOISE_POINT / 1e6:.0f} MHz without the source")
 
     # Supply current with the amplifier enabled
     top = at_control(generator, CONTROL_SPAN[1], vdd)

@@ -311,6 +311,24 @@ def low_corner(freq, response):
     raise ValueError("the response never falls 3 dB below its peak within the sweep")
 
 
+def input_noise(freq, density, point, source_ohms, temp_c):
+    """Return the amplifier's own input-referred noise density at point, less the source resistance's."""
+    freq = series("freq", freq, min_length=2)
+    density = series("density", density, min_length=2)
+    same_length(freq=freq, density=density)
+    point = number("point", point, positive=True)
+    source_ohms = number("source_ohms", source_ohms)
+    if not freq[0] <= point <= freq[-1]:
+        raise ValueError(f"{point:g} Hz lies outside the noise sweep")
+    if np.any(density <= 0):
+        raise ValueError("noise densities must be positive")
+    total = float(np.exp(np.interp(np.log(point), np.log(freq), np.log(density))))
+    source = 4 * BOLTZMANN * (number("temp_c", temp_c) + 273.15) * source_ohms
+    if total ** 2 <= source:
+        raise ValueError("the input-referred noise lies below the source resistance's own")
+    return float(np.sqrt(total ** 2 - source))
+
+
 def largest_difference(control, first_db, second_db):
     """Return the largest absolute difference of two gain curves and the control value where it lies."""
     control = series("control", control, min_length=2)
