@@ -156,10 +156,10 @@ def simulate_core(corner, generator):
     gain and the supply current of the core, the offset loop and the bias.
     """
     levels = [at_control(generator, control, corner.vdd) for control in STAGE_SETTINGS]
-    lines = ["save inp inn xcore.s1p xcore.s1n xcore.s2p xcore.s2n outp outn i(Vdd)",
-             "op", "let idd = -i(Vdd)", "wrdata model_core_op.dat idd", "destroy",
-             "noise v(outp, outn) Vsig dec 20 1e6 1e8", "setplot noise1",
-             "wrdata model_core_noise.dat inoise_spectrum", "destroy all"]
+    lines = ["noise v(outp, outn) Vsig dec 20 1e6 1e8", "setplot noise1",
+             "wrdata model_core_noise.dat inoise_spectrum", "destroy all",
+             "save inp inn xcore.s1p xcore.s1n xcore.s2p xcore.s2n outp outn i(Vdd)",
+             "op", "let idd = -i(Vdd)", "wrdata model_core_op.dat idd", "destroy"]
     names = []
     for k, level in enumerate(levels):
         lines += [f"alter Vcn dc = {level['vcn']:.6f}", f"alter Vcp dc = {level['vcp']:.6f}"]
