@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq model gmid layout layout-plot signoff test pytest crossings clean
+.PHONY: all seq model gmid layout layout-plot signoff test pytest crossings im3-transistors clean
 
 all: seq model signoff
 
@@ -73,6 +73,13 @@ crossings: seq layout
 	    done; \
 	  done; \
 	done; exit $$status
+
+# two-tone record of the whole top on transistors at tt, outside CI
+# The model's im3 bench runs first, and its run folder's header and netlist then serve the
+# transistor run, which takes about 3 minutes.
+im3-transistors: seq model layout
+	signoff sim signoff/vga.toml im3 --corner tt --out build/im3
+	SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt $(PYTHON) benches/im3.py --transistors build/im3/spec/im3/tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

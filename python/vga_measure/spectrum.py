@@ -65,8 +65,8 @@ def two_tone_im3(t, v, f1, f2, t_start, duration):
         raise ValueError("2 f2 - f1 lies above the Nyquist frequency")
     result = {name: float(spectrum[index]) for name, index in bins.items()}
     carrier = min(result["tone1"], result["tone2"])
-    if carrier <= 0:
-        raise ValueError("a tone is missing from the record")
+    if carrier < 0.01 * max(result["tone1"], result["tone2"]):
+        raise ValueError("a tone is missing from the record (under 1% of the other)")
     product = max(result["im3_low"], result["im3_high"], 1e-30)
     result["dbc"] = float(20 * np.log10(product / carrier))
     result["spacing"] = float(spacing)
