@@ -27,6 +27,7 @@ The gain stages are a cascade of identical gate-tuned unit cells. Each cell is a
 | vga_top | cells/vga_top.spice | analog top |
 | vga_macro | cells/vga_macro.spice | macro: the analog top with the sequencer in d_cosim and kit buffers on its outputs |
 | vga_seq | rtl/vga_seq.sv | wake-up sequencer |
+| vga (model) | model/vga.va | Verilog-A behavioural model of vga_top, with the same pins; the model and im3 benches fit its parameters from block simulations at each corner (doc/notes/model.md) |
 
 Every block uses only sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Devices are sized from the gm/ID tables that `make gmid` builds in ngspice from the kit (scripts/gmid.py).
 
@@ -92,17 +93,19 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sequencer for d_cosim and runs the main job, `signoff run` on every configuration in signoff/ |
+| `make` | compiles the sequencer for d_cosim and the behavioural model, and runs the main job, `signoff run` on every configuration in signoff/ |
 | `make test` | runs the pytest suite of the measurement code, then `signoff run` on every configuration |
 
 `.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. With the extracted core in every bench each whole-macro transient takes 8 to 20 minutes, and the whole run of signoff/vga.toml on a clean clone of commit 36f86b2 took 122 minutes on 8 cores and signoff/vga_core.toml a further half minute, well over the 30 minutes aimed at. Most of it is the 35 wake-up records and the five control-step records.
 
 | Target | What it does |
 |---|---|
+| `make model` | compiles model/vga.va with OpenVAF into build/vga.osdi |
 | `make layout` | draws the core with layout/vga_core.py into build/vga_core.gds |
 | `make layout-plot` | renders the layout into doc/vga_core_layout.png |
 | `make crossings` | runs the blocks' shortest benches at the corner crossings of benches/crossings.toml and the gain and headroom benches at input common modes of 0.60 and 0.70 V, outside CI |
 | `make gmid` | rebuilds the gm/ID tables in build/gmid |
+| `make im3-transistors` | runs the im3 bench on the model, then the same two-tone record on the whole top on transistors at tt, outside CI (doc/notes/model-im3.md) |
 
 `signoff sim signoff/vga.toml BENCH --corner tt` runs one bench at one corner while you work.
 

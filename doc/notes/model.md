@@ -49,22 +49,22 @@ The core's gain against the law's load current fixes each stage's A0, R_par and 
 
 The model bench runs the whole analog top on transistors and the model side by side in one deck, with the gain bench's 50 ohm sources, 200 fF loads and a 50 MHz AC point, at vctrl 0.1 to 0.9 V in 0.1 V steps (scaled by vdd/1.2). It prints error_db, the largest difference of the two curves. The specification's limit is 0.5 dB at every corner.
 
-The figures below come from `signoff sim signoff/vga.toml model --corner CORNER --out build/signoff/sim_CORNER` on commit 77661bc, one corner at a time. The core is the extracted layout and the other blocks are schematics.
+The figures below come from `signoff sim signoff/vga.toml model --corner CORNER --out build/signoff/sim_CORNER` on commit ce647dd, one corner at a time (two runs at once, each on one thread, while another full run shared the machine). The core is the extracted layout and the other blocks are schematics.
 
 | Corner | error_db | Worst at vctrl | Run time |
 |---|---|---|---|
-| tt | | | |
-| ss_cold | | | |
-| ss_hot | | | |
-| ff_cold | | | |
-| ff_hot | | | |
+| tt | 0.167 dB | 0.8 V | 66 s |
+| ss_cold | 0.177 dB | 0.8 V | 82 s |
+| ss_hot | 0.171 dB | 0.3 V | 55 s |
+| ff_cold | 0.212 dB | 0.8 V | 157 s |
+| ff_hot | 0.185 dB | 0.7 V | 62 s |
 
-The model runs within 0.25 dB of the transistors over most of the range. Its largest difference lies near vctrl 0.8 V, where the generator's law bends into its knee and the fitted exponential is a little steeper than the circuit.
+The model stays within 0.22 dB of the transistors at every corner. Its largest difference mostly lies near vctrl 0.8 V, where the generator's law bends into its knee and the fitted exponential departs most from the circuit; the model is high there by about 0.2 dB.
 
 ## Run time
 
-One corner of the model bench takes TIME at ff_cold, the slowest corner, on one thread while the machine was shared. The whole top's nine AC points take most of it (about 150 s at ff_cold), and the block simulations and fits about 30 s.
+One corner of the model bench took 157 s at ff_cold, the slowest corner, on one thread while the machine was shared. The whole top's nine AC points take most of it (133 s at ff_cold), and the block simulations and fits 24 s. The im3 bench repeats the block simulations and adds a 250 ns transient of the model, about 25 s at tt.
 
 ## Planted fault
 
-fault_circuit_model (tests/faults/s1_trim_on_vcp.patch) ties the core's trim receiver to vcp in vga_top, so S1's common-mode servo no longer closes and S1's PMOS current follows the replica like a unit cell's. S1's output common mode then drifts, its NMOS loads carry more current than the law gives and the top's gain bends. The block benches wire the core's trim pins together as the top should, so the fitted model keeps the intended law. On a patched copy at tt (commit 77661bc, `signoff sim signoff/vga.toml model --corner tt`), error_db was 2.31 dB, with the transistors 2.3 dB above the model at vctrl 0.4 V. The gain span stayed near 22 dB, so the span row alone would not catch this slip.
+fault_circuit_model (tests/faults/s1_trim_on_vcp.patch) ties the core's trim receiver to vcp in vga_top, so S1's common-mode servo no longer closes and S1's PMOS current follows the replica like a unit cell's. S1's output common mode then drifts from vcm, its NMOS loads carry less current than the law gives and the top's gain rises by up to 2.4 dB in the middle of the range. The block benches wire the core's trim pins together as the top should, so the fitted model keeps the intended law. On a patched copy of commit 388d6ca at tt (`git apply tests/faults/s1_trim_on_vcp.patch`, `make model layout`, `signoff sim signoff/vga.toml model --corner tt`), error_db was 2.36 dB, with the transistors 2.36 dB above the model at vctrl 0.4 V, against 0.17 dB unpatched. The transistors' gain still ran from -4.0 to 18.0 dB, a span of 22 dB, so the span row alone would not catch this slip.
