@@ -63,7 +63,7 @@ The model stays within 0.22 dB of the transistors at every corner. Its largest d
 
 ## Run time
 
-One corner of the model bench took 157 s at ff_cold, the slowest corner, on one thread while the machine was shared. The whole top's nine AC points take most of it (133 s at ff_cold), and the block simulations and fits 24 s. The im3 bench repeats the block simulations and adds a 250 ns transient of the model, about 25 s at tt.
+One corner of the model bench took 157 s at ff_cold, the slowest corner, on one thread while the machine was shared. The whole top's nine AC points take most of it (133 s at ff_cold), and the block simulations and fits 24 s. The im3 bench repeats the block simulations and adds a 250 ns transient of the model, which takes a few seconds more.
 
 ## Planted fault
 
