@@ -4,9 +4,9 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq gmid layout layout-plot plots flow signoff test pytest crossings clean
+.PHONY: all seq model gmid layout layout-plot plots flow signoff test pytest crossings im3-transistors clean
 
-all: seq signoff
+all: seq model signoff
 
 # compile the sequencer for Icarus and ngspice's d_cosim
 seq: build/vga_seq.vvp
@@ -14,6 +14,13 @@ seq: build/vga_seq.vvp
 build/vga_seq.vvp: rtl/vga_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# behavioural model for ngspice
+model: build/vga.osdi
+
+build/vga.osdi: model/vga.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # drawn core, through KLayout's Python, which carries the kit's PCells
 layout:
@@ -37,7 +44,7 @@ gmid:
 	$(PYTHON) scripts/gmid.py --corners tt ss_cold ss_hot ff_cold ff_hot
 
 # main job: sign-off of every configuration
-signoff: seq layout
+signoff: seq model layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config || exit 1; \
@@ -74,6 +81,13 @@ crossings: seq layout
 	    done; \
 	  done; \
 	done; exit $$status
+
+# two-tone record of the whole top on transistors at tt, outside CI
+# The model's im3 bench runs first, and its run folder's header and netlist then serve the
+# transistor run, which takes about 3 minutes.
+im3-transistors: seq model layout
+	signoff sim signoff/vga.toml im3 --corner tt --out build/im3
+	SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt $(PYTHON) benches/im3.py --transistors build/im3/spec/im3/tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
