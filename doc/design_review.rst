@@ -61,9 +61,9 @@ calculated). R24 to R29 come from running that build at conditions that no bench
      - The exponential converter works on a ratio of currents in a weak-inversion
        translinear loop, so its exponent carries no phi_t, and the attenuator's scale is a
        fraction of vdd over an rppd. The NMOS loads are sized for about 0.45 uA/um at their
-       largest current at tt. No block bench of the generator against a replica cell exists
-       yet, which signoff/pending lists.
-     - Rows ``span`` and ``gain_error`` at ss_hot and ff_hot.
+       largest current at tt. The law bench drives one unit cell from the generator.
+     - Rows ``span`` and ``gain_error`` at ss_hot and ff_hot, and ``law_span`` and
+       ``law_error``, the law bench's span and best-fit error of one cell at every corner.
    * - R6
      - Under PTAT bias the compression point falls with temperature, so 290 mVppd at 27 C
        becomes about 245 mVppd at the cold corners.
