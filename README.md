@@ -56,34 +56,9 @@ The clock must run while en is 1. Without it fast stays 1 and the offset loop st
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit 36f86b2 with an empty HOME, and from `signoff run signoff/vga_core.toml` in the same clone for core_bandwidth. Its design files are those of the head. Later commits change only the control_step row's limit, signoff/pending and the documents. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics, so every analog figure here is extracted. Rows that are missed stand in `signoff/pending` with their reasons.
+doc/datasheet.md gives every row of the specification with its limit, its worst figure, the corner where it falls and whether it comes from the extracted core, the schematic, the model or the routed sequencer, each naming its run. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| span | at least 18 dB | 22.73 dB | ss_hot | met |
-| gain_max | at least 16 dB | 16.61 dB | ss_hot | met; target 16.8 dB missed |
-| gain_error | at most 1 dB | 0.39 dB | ss_hot | met; target 0.7 dB met |
-| bandwidth | at least 300 MHz | 329.8 MHz | ss_cold | met |
-| core_bandwidth | at least 300 MHz | 329.8 MHz | ss_cold | met, signoff/vga_core.toml |
-| p1db | at least 250 mVppd | 485.3 mVppd | ss_cold | met |
-| noise | at most 15 nV/rtHz | 8.84 nV/rtHz | ss_hot | met |
-| low_corner | at most 2 MHz | 0.554 MHz | ff_cold | met |
-| wake | at most 2 us | 1.62 us | ss_cold, vctrl 0.1 V | met; target 1.6 us missed by 0.02 us |
-| wake_mismatch | at most 2 us | 1.37 us | tt, vctrl 0.9 V, sample 7 | met |
-| wake_restart | at most 2 us | 1.07 us | ss_cold, vctrl 0.5 V | met |
-| power | at most 3.6 mW | 2.52 mW | tt | met |
-| powerdown_current | stretch | 1.57 uA | ff_hot | measured; target 5 uA met |
-| tail_headroom | at least 100 mV | 162.8 mV | ss_cold | met |
-| current_balance | at least 10% | 25.4% | ss_cold | met; output common mode moves 2.3 mV |
-| stability | at least 45 deg | 52.2 deg | ss_cold | met; target 50 deg met |
-| startup | at most 1 us | 0.31 us | ss_hot | met |
-| function | at least 16 dB | 16.30 dB | ss_hot | met |
-| span_mismatch | at least 18 dB | 21.88 dB | tt, sample 4 | met; target 20 dB met |
-| gain_max_mismatch | at least 16 dB | 17.61 dB | tt, sample 7 | met |
-| gain_error_mismatch | at most 1 dB | 1.13 dB | tt, sample 7 | missed, in signoff/pending |
-| control_step | at most 1.35 us (aim 0.5 us) | 1.32 us | ss_hot, step from 0.1 to 0.9 V | met; aim 0.5 us missed |
-
-The sequencer's rows were run in the same CI run and are not repeated here. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.6 dB against 16.8 dB), the wake-up at ss_cold and vctrl 0.1 V (1.62 us against 1.6 us), the extracted bandwidth at ss_cold (329.8 MHz against the 340 MHz that was set for the schematic with wire loads, which was not rerun once the core was drawn), and the best-fit error under mismatch, above 0.7 dB in two samples and above the 1 dB limit in one. The control_step row holds the settling that was reached. Steps up to maximum gain take about 1.3 us at the slow corners while the generator's vcn and vcp loops and S1's servo settle, so the 0.5 us aim is missed. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
+One row is missed and stands in `signoff/pending`: the best-fit gain error under mismatch, 1.13 dB in sample 7 of ten against the 1 dB limit. Targets beyond the limits that are missed while the limit holds are the maximum gain at ss_hot (16.6 dB against 16.8 dB), the wake-up at ss_cold and vctrl 0.1 V (1.62 us against 1.6 us), the extracted bandwidth at ss_cold (329.8 MHz against the 340 MHz that was set for the schematic with wire loads), and the control step's 0.5 us aim. Steps up to maximum gain take about 1.3 us at the slow corners while the generator's vcn and vcp loops and S1's servo settle, and the control_step row holds the 1.35 us that was reached. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
 
 ## Sign-off and tests
 
@@ -96,13 +71,14 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 | `make` | compiles the sequencer for d_cosim and the behavioural model, and runs the main job, `signoff run` on every configuration in signoff/ |
 | `make test` | runs the pytest suite of the measurement code, then `signoff run` on every configuration |
 
-`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. With the extracted core in every bench each whole-macro transient takes 8 to 20 minutes, and the whole run of signoff/vga.toml on a clean clone of commit 36f86b2 took 122 minutes on 8 cores and signoff/vga_core.toml a further half minute, well over the 30 minutes aimed at. Most of it is the 35 wake-up records and the five control-step records.
+`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. With the extracted core in every bench each whole-macro transient takes 3 to 8 minutes. The whole `.ci/run` of commit 6376b24 on a clean clone with an empty HOME took 56 minutes on 8 cores, with other simulations running beside it, against the 30 minutes aimed at. Most of it is the 35 wake-up records and the gain sweeps (doc/notes/ci-duration.md).
 
 | Target | What it does |
 |---|---|
 | `make model` | compiles model/vga.va with OpenVAF into build/vga.osdi |
 | `make layout` | draws the core with layout/vga_core.py into build/vga_core.gds |
 | `make layout-plot` | renders the layout into doc/vga_core_layout.png |
+| `make plots RUN="..."` | draws the datasheet's plots from the last whole run in build/signoff/vga, naming the run RUN. It needs matplotlib (`python3 -m pip install matplotlib`), which CI does not use |
 | `make crossings` | runs the blocks' shortest benches at the corner crossings of benches/crossings.toml and the gain and headroom benches at input common modes of 0.60 and 0.70 V, outside CI |
 | `make gmid` | rebuilds the gm/ID tables in build/gmid |
 | `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow, into build/flow |
@@ -124,4 +100,5 @@ The flow bench (benches/flow.py) runs the same script and prints setup_slack_ns 
 |---|---|
 | doc/design_review.rst | review findings on the plan, their fixes and the rows that cover them |
 | doc/notes/ | design failures met, with their causes and fixes, and figures recorded outside CI |
+| doc/datasheet.md | the user guide: pins, operating conditions, sequence, every figure with its run, and the plots |
 | doc/vga_core_layout.png | the drawn core, made by `make layout-plot` |
