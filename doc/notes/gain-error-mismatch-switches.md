@@ -25,4 +25,4 @@ The law bench (benches/law.py, the generator driving one unit cell) was run with
 
 In every sample the three cells bent the same way. In the worst sample the three cells gave 0.59, 0.55 and 0.32 dB of error, with the slope over the top 0.08 V at 16.9, 16.3 and 13.6 dB/V against 9.7 dB/V nominal. The error under mismatch is therefore mostly the generator's, which all three stages share, and not the cells' own spread, which the parallel cells of S2 and S3 average. In that sample the cell's gain sat 0.9 dB low over most of the range and only 0.28 dB low at the top, where the NMOS loads are nearly off. A constant error in the NMOS-load current gives exactly that, so the law is bent at its top end.
 
-Setting mm_ok=0 on single devices of vga_ctrl, to find which of them carries the error, did not work. It changes the draws of every other device, so each such run is a new draw rather than the same sample with one device matched. The vcn spread is about twice what the replica load, the vcn amplifier's pair and the output mirror give together by hand (about 2.5 mV from the kit's mismatch coefficients), so another contributor is still unidentified. The bias block's own mismatch moves every current together and shows up in vcn and vcm without bending the law, so vcn alone is not the right measure. The next step is a deck that holds every device of the generator but one group at its nominal draw, for example by two copies of the generator in one deck, one of them with matched copies of its other devices.
+Setting mm_ok=0 on single devices of vga_ctrl, to find which of them carries the error, did not work. It changes the draws of every other device, so each such run is a new draw rather than the same sample with one device matched. The vcn spread is about twice what the replica load, the vcn amplifier's pair and the output mirror give together by hand (about 2.5 mV from the kit's mismatch coefficients), so another contributor is still unidentified. The bias block's own mismatch moves every current together and shows up in vcn and vcm without bending the law, so vcn alone is not the right measure. That contributor must be found and sized before the row can be met.
