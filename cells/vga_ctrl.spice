@@ -159,25 +159,51 @@ XMSFS sfs en vss vss sg13_lv_nmos w=4.5u l=0.13u
 * nine of XMS0's fingers give I_N/8 near vctrl = 0, so the reference tracks the converter at every corner
 XMSF vcm nbias sfs vss sg13_lv_nmos w=12.6u l=4u ng=9
 
-* replica half-cell, one side of a whole unit cell
-* A whole side rather than half of one, because its mismatch against the cells moves their output
-* common mode at the top of the range, where R_L alone sets it.
+* replica half-cell, four sides of unit cells in parallel
+* Whole sides rather than half of one, because their mismatch against the cells moves the cells'
+* output common mode and NMOS-load current at the top of the range, where R_L alone sets it. One
+* side's tail mismatch alone gave 0.15 dB of best-fit error in one cell at one sigma, shared by all
+* three stages, and four sides halve it.
 * R_L switch as in the cells
-XSLR rlr enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XSLRA rlr enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XSLRB rlr enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XSLRC rlr enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XSLRD rlr enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 * R_L as in the cells
-XRL1 rlr outr vss rppd w=1u l=54.2u b=0
+XRLA rlr outr vss rppd w=1u l=54.2u b=0
+XRLB rlr outr vss rppd w=1u l=54.2u b=0
+XRLC rlr outr vss rppd w=1u l=54.2u b=0
+XRLD rlr outr vss rppd w=1u l=54.2u b=0
 * a cell's PMOS load
-XMPR outr vcp_rcv lsr vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XMPRA outr vcp_rcv lsr vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XMPRB outr vcp_rcv lsr vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XMPRC outr vcp_rcv lsr vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XMPRD outr vcp_rcv lsr vdd sg13_lv_pmos w=24u l=0.5u ng=4
 * a cell's load enable switch, so the servo sets the cells' load currents with the same drop
-XSPR lsr enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
+XSPRA lsr enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
+XSPRB lsr enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
+XSPRC lsr enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
+XSPRD lsr enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 * a cell's NMOS load
-XMNR vdd vcn_rcv outr vss sg13_lv_nmos w=48u l=0.26u ng=8
+XMNRA vdd vcn_rcv outr vss sg13_lv_nmos w=48u l=0.26u ng=8
+XMNRB vdd vcn_rcv outr vss sg13_lv_nmos w=48u l=0.26u ng=8
+XMNRC vdd vcn_rcv outr vss sg13_lv_nmos w=48u l=0.26u ng=8
+XMNRD vdd vcn_rcv outr vss sg13_lv_nmos w=48u l=0.26u ng=8
 * input device as a diode, so the tail sees the cells' drain voltage
-XMDR outr outr tr vss sg13_lv_nmos w=22u l=0.35u ng=4
+XMDRA outr outr tr vss sg13_lv_nmos w=22u l=0.35u ng=4
+XMDRB outr outr tr vss sg13_lv_nmos w=22u l=0.35u ng=4
+XMDRC outr outr tr vss sg13_lv_nmos w=22u l=0.35u ng=4
+XMDRD outr outr tr vss sg13_lv_nmos w=22u l=0.35u ng=4
 * a cell's tail
-XMTR ttr nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XMTRA ttr nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XMTRB ttr nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XMTRC ttr nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
+XMTRD ttr nbias vss vss sg13_lv_nmos w=110u l=1u ng=10
 * a cell's tail enable switch
-XSTR tr en ttr vss sg13_lv_nmos w=66u l=0.13u ng=12
+XSTRA tr en ttr vss sg13_lv_nmos w=66u l=0.13u ng=12
+XSTRB tr en ttr vss sg13_lv_nmos w=66u l=0.13u ng=12
+XSTRC tr en ttr vss sg13_lv_nmos w=66u l=0.13u ng=12
+XSTRD tr en ttr vss sg13_lv_nmos w=66u l=0.13u ng=12
 
 * servo amplifier, outr against V_CM, drives vcp
 * two stages, so vcp can sit below the inputs' common mode at the fast corner
