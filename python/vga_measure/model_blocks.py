@@ -288,10 +288,15 @@ def fit_model(corner, generator, grid, core):
     return params, report
 
 
-def instance_line(name, nodes, params):
-    """ngspice instance of the model with every parameter on its line."""
+def model_card(params):
+    """ngspice .model line of the model with every parameter on it."""
     values = " ".join(f"{key}={value:.9g}" for key, value in sorted(params.items()))
-    return f"N{name} {nodes} vga_model\n.model vga_model vga {values}"
+    return f".model vga_model vga {values}"
+
+
+def instance_line(name, nodes, params):
+    """ngspice instance of the model and its .model line."""
+    return f"N{name} {nodes} vga_model\n{model_card(params)}"
 
 
 def characterise(corner):

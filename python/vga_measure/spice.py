@@ -57,6 +57,18 @@ def unit_cell_text():
     return match.group(0) + "\n"
 
 
+def standard_cell_text(name):
+    """Return one of the kit's standard cells as its schematic subcircuit."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise RuntimeError(f"{path}: kit standard cells missing")
+    match = re.search(rf"^\.subckt {name} .*?^\.ends\b[^\n]*", path.read_text(), re.M | re.S)
+    if match is None:
+        raise RuntimeError(f"{path} holds no subcircuit {name}")
+    return match.group(0) + "\n"
+
+
 def run_deck(folder, name, text, outputs=()):
     """Run one deck in folder and return its log; raise when ngspice fails or an output is missing."""
     folder = Path(folder)
