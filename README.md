@@ -54,6 +54,8 @@ The clock must run while en is 1. Without it fast stays 1 and the offset loop st
 | 32 clock cycles after the release (0.64 us) | fast falls |
 | 90 clock cycles after the release (1.8 us) | ready rises |
 
+The sequencer bench (benches/sequencer.py) runs the self-checking testbench and reset test in Icarus, then the RTL in d_cosim around the behavioural model fitted at tt, and checks there that ready rises only after the model's gain and offset have settled, both after enable and after an en-low pulse (doc/notes/sequencer-model-bench.md). Run it with `signoff sim signoff/vga.toml sequencer --corner tt`.
+
 ## Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit 36f86b2 with an empty HOME, and from `signoff run signoff/vga_core.toml` in the same clone for core_bandwidth. Its design files are those of the head. Later commits change only the control_step row's limit, signoff/pending and the documents. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics, so every analog figure here is extracted. Rows that are missed stand in `signoff/pending` with their reasons.

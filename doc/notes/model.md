@@ -2,7 +2,7 @@
 
 model/vga.va describes the analog top (vga_top) in Verilog-A. It has the top's pins (inp, inn, outp, outn, vctrl, en, fast, bias_ok, vdd, vss), so a bench can swap one for the other. `make model` compiles it with OpenVAF into build/vga.osdi. It is continuous-time only: its integrators and poles are capacitors on internal nodes.
 
-The model has no parameter set of its own. The model bench (benches/model.py) and the two-tone bench (benches/im3.py) simulate the blocks on transistors at their corner, fit every parameter from those results, and write the parameters on the model card next to the instance. ngspice takes Verilog-A parameters only on the `.model` line, not on the instance line, so each bench writes one card for its one instance.
+The model has no parameter set of its own. The model bench (benches/model.py), the two-tone bench (benches/im3.py) and the sequencer bench (benches/sequencer.py) simulate the blocks on transistors at their corner, fit every parameter from those results, and write the parameters on the model card next to the instances. ngspice takes Verilog-A parameters only on the `.model` line, not on the instance line, so each bench writes one card, which its instances share.
 
 ## Equations
 
