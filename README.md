@@ -54,6 +54,8 @@ The clock must run while en is 1. Without it fast stays 1 and the offset loop st
 | 32 clock cycles after the release (0.64 us) | fast falls |
 | 90 clock cycles after the release (1.8 us) | ready rises |
 
+The sequencer bench (benches/sequencer.py) runs the self-checking testbench and reset test in Icarus, then the RTL in d_cosim around the behavioural model fitted at tt, and checks there that ready rises only after the model's gain and offset have settled, both after enable and after an en-low pulse (doc/notes/sequencer-model-bench.md). Run it with `signoff sim signoff/vga.toml sequencer --corner tt`.
+
 ## Results
 
 doc/datasheet.md gives every row of the specification with its limit, its worst figure, the corner where it falls and whether it comes from the extracted core, the schematic, the model or the routed sequencer, each naming its run. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics.
