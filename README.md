@@ -60,7 +60,7 @@ The sequencer bench (benches/sequencer.py) runs the self-checking testbench and 
 
 doc/datasheet.md gives every row of the specification with its limit, its worst figure, the corner where it falls and whether it comes from the extracted core, the schematic, the model or the routed sequencer, each naming its run. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics.
 
-One row is missed and stands in `signoff/pending`: the best-fit gain error under mismatch, 1.13 dB in sample 7 of ten against the 1 dB limit. Targets beyond the limits that are missed while the limit holds are the maximum gain at ss_hot (16.6 dB against 16.8 dB), the wake-up at ss_cold and vctrl 0.1 V (1.62 us against 1.6 us), the extracted bandwidth at ss_cold (329.8 MHz against the 340 MHz that was set for the schematic with wire loads), and the control step's 0.5 us aim. Steps up to maximum gain take about 1.3 us at the slow corners while the generator's vcn and vcp loops and S1's servo settle, and the control_step row holds the 1.35 us that was reached. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
+No row is missed, and `signoff/pending` is empty. Targets beyond the limits that are missed while the limit holds are the maximum gain at ss_hot (16.6 dB against 16.8 dB), the wake-up at ss_cold and vctrl 0.1 V (1.62 us against 1.6 us), the extracted bandwidth at ss_cold (329.8 MHz against the 340 MHz that was set for the schematic with wire loads), and the control step's 0.5 us aim. Steps up to maximum gain take about 1.3 us at the slow corners while the generator's vcn and vcp loops and S1's servo settle, and the control_step row holds the 1.35 us that was reached. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
 
 ## Sign-off and tests
 
