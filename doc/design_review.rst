@@ -121,8 +121,11 @@ calculated). R24 to R29 come from running that build at conditions that no bench
      - The law rests on the replica half-cell and replica NMOS load matching the cells. A 1%
        low replica tail adds about 0.5 dB of fit error, yet no row ran the gain with mismatch.
      - Serious
-     - Project rows hold the span and the fit error under fixed-seed mismatch.
-     - Rows ``span_mismatch`` and ``gain_error_mismatch`` (10 samples at tt).
+     - Project rows hold the span and the fit error under fixed-seed mismatch. The replica
+       half-cell is four sides of unit cells in parallel, which halves its tail's share of the
+       error (``doc/notes/vga_ctrl-replica-four-sides.md``).
+     - Rows ``span_mismatch`` and ``gain_error_mismatch`` (10 samples at tt), and
+       scripts/sensitivity.py, which ranks every device's one-sigma share of the error.
    * - R14
      - A supply ramp with en high never resets the sequencer, whose flip-flops can power up in
        the finished state with fast low and ready high.
