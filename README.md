@@ -60,7 +60,7 @@ The sequencer bench (benches/sequencer.py) runs the self-checking testbench and 
 
 doc/datasheet.md gives every row of the specification with its limit, its worst figure, the corner where it falls and whether it comes from the extracted core, the schematic, the model or the routed sequencer, each naming its run. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics.
 
-No row is missed, and `signoff/pending` is empty. Targets beyond the limits that are missed while the limit holds are the maximum gain at ss_hot (16.6 dB against 16.8 dB), the wake-up at ss_cold and vctrl 0.1 V (1.62 us against 1.6 us), the extracted bandwidth at ss_cold (329.8 MHz against the 340 MHz that was set for the schematic with wire loads), and the control step's 0.5 us aim. Steps up to maximum gain take about 1.3 us at the slow corners while the generator's vcn and vcp loops and S1's servo settle, and the control_step row holds the 1.35 us that was reached. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
+No row is missed, and `signoff/pending` is empty. Targets beyond the limits that are missed while the limit holds are the maximum gain at ss_hot (16.6 dB against 16.8 dB), the wake-up at ss_cold and vctrl 0.1 V (1.61 us against 1.6 us), the extracted bandwidth at ss_cold (329.8 MHz against the 340 MHz that was set for the schematic with wire loads), and the control step's 0.5 us aim. Steps up to maximum gain take about 1.3 us at the slow corners while the generator's vcn and vcp loops and S1's servo settle, and the control_step row holds the 1.35 us that was reached. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
 
 ## Sign-off and tests
 
@@ -73,7 +73,7 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 | `make` | compiles the sequencer for d_cosim and the behavioural model, and runs the main job, `signoff run` on every configuration in signoff/ |
 | `make test` | runs the pytest suite of the measurement code, then `signoff run` on every configuration |
 
-`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. With the extracted core in every bench each whole-macro transient takes 3 to 8 minutes. The whole `.ci/run` of commit 6376b24 on a clean clone with an empty HOME took 56 minutes on 8 cores, with other simulations running beside it, against the 30 minutes aimed at. Most of it is the 35 wake-up records and the gain sweeps (doc/notes/ci-duration.md).
+`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. With the extracted core in every bench each whole-macro transient takes 3 to 8 minutes. The whole `.ci/run` of commit 4e2bc49 on a clean clone with an empty HOME took 53 minutes on 8 cores (spec stage 2797 s, planted faults 328 s, the core's own configuration under a minute) and ended SIGNOFF PASS for both configurations. That is over the 30 minutes aimed at. Most of it is the 35 wake-up records and the gain sweeps (doc/notes/ci-duration.md).
 
 | Target | What it does |
 |---|---|

@@ -50,7 +50,7 @@ The gain is within 0.5 dB of its final value and the output offset within 20 mV 
 
 ## Performance
 
-Every figure below holds from 1.08 to 1.32 V and from -20 to 85 C, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C). Analog figures come from the whole `.ci/run` of commit 6376b24 on a clean clone, in which the drawn core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. Mismatch rows use ten fixed-seed samples at tt. The model's figures come from `signoff sim signoff/vga.toml model --corner C` on commit ce647dd and `make im3-transistors` on 388d6ca, and the sequencer's flow figures from `signoff sim signoff/vga.toml flow` on d95464f.
+Every figure below holds from 1.08 to 1.32 V and from -20 to 85 C, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C). Every figure comes from the whole `.ci/run` of commit 4e2bc49 on a clean clone, which ended SIGNOFF PASS for both configurations. In its analog benches the drawn core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. Mismatch rows use ten fixed-seed samples at tt. The model rows compare the model with that same transistor netlist, and the flow rows time the routed sequencer.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -58,34 +58,36 @@ Every figure below holds from 1.08 to 1.32 V and from -20 to 85 C, at the five c
 | gain_max | at least 16 dB | 16.61 dB | ss_hot | extracted core |
 | gain_error | at most 1 dB | 0.39 dB | ss_hot | extracted core |
 | bandwidth | at least 300 MHz | 329.8 MHz | ss_cold | extracted core |
-| p1db | at least 250 mVppd | 485.2 mVppd | ss_cold | extracted core |
+| p1db | at least 250 mVppd | 484.6 mVppd | ss_cold | extracted core |
 | noise at 10 MHz | at most 15 nV/rtHz | 8.84 nV/rtHz | ss_hot | extracted core |
 | low_corner | at most 2 MHz | 0.554 MHz | ff_cold | extracted core |
-| wake | at most 2 us | 1.62 us | ss_cold, vctrl 0.1 V | extracted core |
-| wake_mismatch | at most 2 us | 1.36 us | tt, vctrl 0.9 V, sample 7 | extracted core |
-| wake_restart | at most 2 us | 1.07 us | ss_cold, vctrl 0.5 V | extracted core |
+| wake | at most 2 us | 1.61 us | ss_cold, vctrl 0.1 V | extracted core |
+| wake_mismatch | at most 2 us | 1.35 us | tt, vctrl 0.9 V, sample 3 | extracted core |
+| wake_restart | at most 2 us | 1.06 us | ss_cold, vctrl 0.5 V | extracted core |
 | control_step | at most 1.35 us | 1.32 us | ss_hot, 0.1 to 0.9 V | extracted core |
-| power | at most 3.6 mW | 2.52 mW | tt | extracted core |
-| powerdown_current | reported | 1.57 uA | ff_hot | extracted core |
+| power | at most 3.6 mW | 2.93 mW | tt | extracted core |
+| powerdown_current | reported | 1.72 uA | ff_hot | extracted core |
 | tail_headroom | at least 100 mV | 162.8 mV | ss_cold | extracted core |
 | current_balance | at least 10% | 25.4% | ss_cold | extracted core |
-| stability | at least 45 deg | 52.2 deg | ss_cold | extracted core |
-| startup | at most 1 us | 0.31 us | ss_hot | schematic (bias) |
-| function_typical | at least 16 dB | 17.94 dB | tt | extracted core, whole macro |
+| stability | at least 45 deg | 51.7 deg | ss_cold | extracted core |
+| startup | at most 1 us | 0.32 us | ss_hot | schematic (bias) |
+| function_typical | at least 16 dB | 17.93 dB | tt | extracted core, whole macro |
 | function | at least 16 dB | 16.30 dB | ss_hot | extracted core, whole macro |
-| span_mismatch | at least 18 dB | 21.88 dB | tt, sample 4 | extracted core |
-| gain_max_mismatch | at least 16 dB | 17.53 dB | tt, sample 9 | extracted core |
-| gain_error_mismatch | at most 1 dB | 1.13 dB | tt, sample 7 | extracted core, missed |
+| span_mismatch | at least 18 dB | 21.95 dB | tt, sample 4 | extracted core |
+| gain_max_mismatch | at least 16 dB | 17.66 dB | tt, sample 9 | extracted core |
+| gain_error_mismatch | at most 1 dB | 0.67 dB | tt, sample 1 | extracted core |
+| law_span | at least 6 dB | 7.48 dB | ss_hot | schematic, one unit cell on the generator |
+| law_error | at most 0.33 dB | 0.097 dB | ff_hot | schematic, one unit cell on the generator |
 | core_bandwidth | at least 300 MHz | 329.8 MHz | ss_cold | extracted core alone |
 | model_agreement | at most 0.5 dB | 0.21 dB | ff_cold | model against extracted core |
-| im3 | -45 dBc, stretch | -64.2 dBc | tt | model (transistors -66.2 dBc) |
-| sequencer_bench | 0 failures | 0 | | Icarus |
-| sequencer_unknown | 0 unknown outputs | 0 | | Icarus |
+| im3 | -45 dBc, stretch | -58.97 dBc | ss_cold | model |
+| sequencer_bench | 0 failures | 0 | tt | Icarus, and d_cosim around the model |
+| sequencer_unknown | 0 unknown outputs | 0 | tt | Icarus, and d_cosim around the model |
 | sequencer_setup_slack | at least 0 ns | 11.23 ns | slow corner | routed sequencer |
 | sequencer_hold_slack | at least 0 ns | 0.096 ns | fast corner | routed sequencer |
-| sequencer_route | 0 violations | 0 | | routed sequencer |
+| sequencer_route | 0 violations | 0 | | routed sequencer, density rules left out |
 
-Noise, low corner, wake-up and power are specified on schematic transistors and are shown here with the extracted core in place, which is the harder case. The best-fit gain error under mismatch is 1.13 dB in one sample of ten, above its 1 dB limit. The other nine samples lie between 0.03 and 0.73 dB. The worst samples are scale errors of the law from offsets between the cells' NMOS loads and the generator's replica load, which bend the top of the range (doc/notes/gain-error-mismatch-switches.md).
+Noise, low corner, wake-up and power are specified on schematic transistors and are shown here with the extracted core in place, which is the harder case. The routed sequencer is checked without the kit's chip-level density rules, which apply after fill on the assembled chip (doc/notes/sequencer-flow.md). A short two-tone transient of the transistor amplifier at tt gave -66.2 dBc against the model's -64.2 dBc (doc/notes/model-im3.md, outside CI).
 
 ![Frequency response at maximum gain](ac_max_gain.png)
 
@@ -93,11 +95,11 @@ At the low-gain end the response peaks by up to 1.7 dB above the band, because t
 
 ## Power-down
 
-With en low every branch is open and the supply current is leakage, 1.57 uA at ff_hot in the same run. The inter-stage nodes are clamped to vss, so no tail sees the whole supply. Note that the macro still needs its clock to run after en rises, because the offset loop is released by the count.
+With en low every branch is open and the supply current is leakage, 1.72 uA at ff_hot in the same run. The inter-stage nodes are clamped to vss, so no tail sees the whole supply. Note that the macro still needs its clock to run after en rises, because the offset loop is released by the count.
 
 ## Behavioural model
 
-model/vga.va is a Verilog-A model of the analog top with the same pins as vga_top, compiled with OpenVAF by `make model`. It describes the generator's law, each stage's gain, pole and compression, the offset loop with its fast mode, the input noise and the supply current with en. Its parameters are fitted at each corner from block simulations, and its gain against vctrl agrees with the transistors within 0.21 dB at every corner. Use it for long records such as two-tone intermodulation, for which it gives -64.2 dBc at maximum gain with two 50 mVppd output tones at 100 and 110 MHz. doc/notes/model.md lists the parameters and where each comes from.
+model/vga.va is a Verilog-A model of the analog top with the same pins as vga_top, compiled with OpenVAF by `make model`. It describes the generator's law, each stage's gain, pole and compression, the offset loop with its fast mode, the input noise and the supply current with en. Its parameters are fitted at each corner from block simulations, and its gain against vctrl agrees with the transistors within 0.21 dB at every corner. Use it for long records such as two-tone intermodulation, for which it gives -64.2 dBc at tt and -59.0 dBc at ss_cold at maximum gain with two 50 mVppd output tones at 100 and 110 MHz. The model settles within 0.1 us of enable, because it has no bias start-up and no generator or servo loops, so use the transistor figures above for wake-up. doc/notes/model.md lists the parameters and where each comes from.
 
 ## Layout
 

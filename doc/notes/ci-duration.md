@@ -16,3 +16,5 @@ The largest step is now a twentieth of the tone's period or less (1 ns for wake,
 The old times of control_step, function and p1db are from the 36f86b2 run, with seven other runs beside each. The wake run's final gain (-7.21 dB), offset and drift over the last 0.5 us were also the same, and every step of the control_step record settled at the same time. A relative tolerance of 1e-3 instead of 1e-4 saved only a further 10% on the wake run, so the tolerance stays.
 
 The gain bench's operating points at ff_cold go through dynamic and true gmin stepping before source stepping succeeds, 18 s a point. Going straight to source stepping cut that run from 754 to 228 s with the same figures, but at tt it doubled the run and moved the gain at vctrl 0.9 V by 0.03 dB, so the bench keeps ngspice's default order.
+
+With these steps the whole `.ci/run` of 6376b24 on a clean clone took 56 minutes (spec stage 2617 s, with other simulations running beside it). The planted fault on S1's servo then took 700 s, because its span row reran the gain sweep at all five corners, ff_cold alone for about 1000 s. It is now caught by the tail headroom row, one headroom run at ss_cold. The whole `.ci/run` of 4e2bc49, which adds the model, im3, law, flow and sequencer-around-the-model benches and two more planted faults, took 3177 s (spec stage 2797 s, faults 328 s) on 8 cores. That is still over the 30 minutes aimed at, and on a machine of 2 cores it would not finish within CI's 120 minutes.
