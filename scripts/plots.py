@@ -42,6 +42,22 @@ def gain_plot(spec, path, run):
     finish(figure, path, run)
 
 
+def model_plot(spec, path, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(CORNERS):
+        table = read_table(spec / "model" / corner / "model_gain.dat")
+        colour = f"C{index}"
+        axes.plot(table["vctrl"], table["top_db"], color=colour, label=f"{corner} transistors")
+        axes.plot(table["vctrl"], table["model_db"], color=colour, linestyle="none", marker="o",
+                  markersize=3)
+    axes.set_xlabel("vctrl scaled to 1.2 V supply (V)")
+    axes.set_ylabel("gain at 50 MHz (dB)")
+    axes.set_title("Model (dots) against transistors (lines)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    finish(figure, path, run)
+
+
 def ac_plot(spec, path, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -81,6 +97,7 @@ def main():
     gain_plot(spec, out / "gain_vs_vctrl.png", args.run)
     ac_plot(spec, out / "ac_max_gain.png", args.run)
     wake_plot(spec, out / "wake_tt.png", args.run)
+    model_plot(spec, out / "model_vs_transistors.png", args.run)
 
 
 if __name__ == "__main__":

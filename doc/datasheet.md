@@ -99,7 +99,11 @@ With en low every branch is open and the supply current is leakage, 1.72 uA at f
 
 ## Behavioural model
 
-model/vga.va is a Verilog-A model of the analog top with the same pins as vga_top, compiled with OpenVAF by `make model`. It describes the generator's law, each stage's gain, pole and compression, the offset loop with its fast mode, the input noise and the supply current with en. Its parameters are fitted at each corner from block simulations, and its gain against vctrl agrees with the transistors within 0.21 dB at every corner. Use it for long records such as two-tone intermodulation, for which it gives -64.2 dBc at tt and -59.0 dBc at ss_cold at maximum gain with two 50 mVppd output tones at 100 and 110 MHz. The model settles within 0.1 us of enable, because it has no bias start-up and no generator or servo loops, so use the transistor figures above for wake-up. doc/notes/model.md lists the parameters and where each comes from.
+model/vga.va is a Verilog-A model of the analog top with the same pins as vga_top, compiled with OpenVAF by `make model`. It describes the generator's law, each stage's gain, pole and compression, the offset loop with its fast mode, the input noise and the supply current with en. Its parameters are fitted at each corner from block simulations, and its gain against vctrl agrees with the transistors within 0.21 dB at every corner. Use it for long records such as two-tone intermodulation, for which it gives -64.2 dBc at tt and -59.0 dBc at ss_cold at maximum gain with two 50 mVppd output tones at 100 and 110 MHz. The model settles within 0.1 us of enable, because it has no bias start-up and no generator or servo loops, so use the transistor figures above for wake-up. For the same reason its answer to a vctrl step is only the stages' poles, and the control_step row on transistors gives the settling.
+
+doc/notes/model.md lists the parameters and where each comes from. The plot below is from the model bench of the same run.
+
+![Model against transistors at the five corners](model_vs_transistors.png)
 
 ## Layout
 
