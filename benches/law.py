@@ -19,6 +19,8 @@ DRIVE_V = 1e-3
 
 def law_deck(corner):
     # The cell's inputs sit at vcm, where the previous stage's outputs sit in the cascade.
+    # The drive is ideal and the outputs are unloaded, because both figures are DC gains and the
+    # next stage's gates draw no DC current.
     step = 0.02 / 1.2
     start = 0.1 / 1.2
     stop = 0.9 / 1.2 + 0.5 * step

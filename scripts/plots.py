@@ -29,16 +29,20 @@ def finish(figure, path, run):
     print(f"plots: wrote {path}", flush=True)
 
 
+def label(axes, xlabel, ylabel, title, legend_size=8):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=legend_size)
+
+
 def gain_plot(spec, path, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         table = read_table(spec / "gain" / corner / "gain.dat")
         axes.plot(table["vctrl"], table["gain_db"], label=corner)
-    axes.set_xlabel("vctrl scaled to 1.2 V supply (V)")
-    axes.set_ylabel("gain at 50 MHz (dB)")
-    axes.set_title("Gain against control, extracted core")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    label(axes, "vctrl scaled to 1.2 V supply (V)", "gain at 50 MHz (dB)", "Gain against control, extracted core")
     finish(figure, path, run)
 
 
@@ -50,11 +54,8 @@ def model_plot(spec, path, run):
         axes.plot(table["vctrl"], table["top_db"], color=colour, label=f"{corner} transistors")
         axes.plot(table["vctrl"], table["model_db"], color=colour, linestyle="none", marker="o",
                   markersize=3)
-    axes.set_xlabel("vctrl scaled to 1.2 V supply (V)")
-    axes.set_ylabel("gain at 50 MHz (dB)")
-    axes.set_title("Model (dots) against transistors (lines)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    label(axes, "vctrl scaled to 1.2 V supply (V)", "gain at 50 MHz (dB)",
+          "Model (dots) against transistors (lines)", legend_size=7)
     finish(figure, path, run)
 
 
@@ -63,11 +64,7 @@ def ac_plot(spec, path, run):
     for corner in CORNERS:
         table = read_table(spec / "ac" / corner / "ac.dat")
         axes.semilogx(table["frequency"], table["mag_db"], label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("Frequency response at maximum gain, extracted core")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    label(axes, "frequency (Hz)", "gain (dB)", "Frequency response at maximum gain, extracted core")
     finish(figure, path, run)
 
 

@@ -14,7 +14,7 @@ The replica half-cell is now four sides of unit cells in parallel (R_L switch, R
 
 | Figure | Before | After | Run |
 |---|---|---|---|
-| generator and bias, one-sigma residual of one cell | 0.198 dB | 0.130 dB | scripts/sensitivity.py at tt, schematic with extracted core |
+| generator and bias, one-sigma residual of one cell | 0.198 dB | 0.130 dB | scripts/sensitivity.py on the law bench at tt, schematic |
 | gain_error_mismatch, worst of ten | 1.128 dB (sample 7) | 0.674 dB (sample 1) | gain bench, `--samples 10` at tt |
 | span_mismatch, worst | 21.88 dB | 21.95 dB | same |
 | gain_max_mismatch, worst | 17.53 dB | 17.66 dB | same |
