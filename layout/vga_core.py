@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 # vga_core layout
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -10,6 +13,11 @@ import gdstk
 KIT_PYTHON = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT_PYTHON, KIT_PYTHON + "/pycell4klayout-api/source/python"]
 import pya  # noqa: E402
+
+# Give the kit's PCell library a temporary folder of its own. It writes and deletes fixed file
+# names in the temporary folder at import, so two layout builds at once (the planted faults) collide.
+tempfile.tempdir = tempfile.mkdtemp(prefix="vga_core_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # device sizes as in cells/vga_core.spice: kind, total width, length, fingers (um)
