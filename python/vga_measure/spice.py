@@ -33,9 +33,13 @@ class Corner:
 
 
 def write_init(folder, with_model=False):
-    """Write the run folder's .spiceinit: one thread, the kit's compact models and the model's OSDI."""
+    """Write the run folder's .spiceinit: one thread, the kit's compact models and the model's OSDI.
+
+    A zero optran step turns off the transient fallback of the operating point, as in the
+    configurations, so an operating point that fails fails the run.
+    """
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "optran 1 1 1 0 10u 0"]
     for name in KIT_OSDI:
         path = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / name
         if not path.is_file():
