@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq model gmid layout layout-plot plots flow signoff test pytest crossings im3-transistors clean
+.PHONY: all seq model gmid layout layout-plot plots flow signoff test pytest crossings im3-transistors nodesets clean
 
 all: seq model signoff
 
@@ -38,6 +38,14 @@ plots:
 # sequencer through the kit's stock OpenROAD flow, into build/flow
 flow:
 	bash scripts/flow.sh
+
+# node sets of the enabled analog top, from its operating points at the two cold corners
+nodesets: seq layout
+	@for corner in ss_cold ff_cold; do \
+	  signoff sim benches/nodesets.toml op_levels --corner $$corner --out build/nodesets/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/nodesets.py build/nodesets/ss_cold/spec/op_levels/ss_cold/op_levels.txt \
+	  build/nodesets/ff_cold/spec/op_levels/ff_cold/op_levels.txt benches/nodesets.inc
 
 # gm/ID and delay tables of the kit
 gmid:

@@ -18,6 +18,7 @@ Vsig sp cm dc 0 ac 1
 Rsp sp inp 50
 Rsn cm inn 50
 XDUT inp inn outp outn vctrl en fast bias_ok vdd 0 vga_top
+.include $ROOT/benches/nodesets.inc
 Cop outp 0 200f
 Con outn 0 200f
 
