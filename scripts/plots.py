@@ -2,6 +2,7 @@
 """Datasheet plots"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -63,8 +64,39 @@ def ac_plot(spec, path, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         table = read_table(spec / "ac" / corner / "ac.dat")
-        axes.semilogx(table["frequency"], table["mag_db"], label=corner)
+        axes.semilogx(table["frequency"], table["mag_db_0p9"], label=corner)
     label(axes, "frequency (Hz)", "gain (dB)", "Frequency response at maximum gain, extracted core")
+    finish(figure, path, run)
+
+
+def read_figures(path, names):
+    """Read the named figures from a post script's log, failing on any that is missing."""
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"plots: {path} lacks {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def large_signal_plot(spec, path, run):
+    levels = [0.1, 0.5, 0.9]
+    figure, (compression, harmonic) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]))
+    for corner in CORNERS:
+        log = spec / "p1db" / corner / "post.log"
+        compression.plot(levels, read_figures(log, ["out_0p1_mvppd", "out_0p5_mvppd", "out_mvppd"]),
+                         marker="o", label=corner)
+        harmonic.plot(levels, read_figures(log, ["hd3_0p1_dbc", "hd3_0p5_dbc", "hd3_0p9_dbc"]),
+                      marker="o", label=corner)
+    label(compression, "vctrl scaled to 1.2 V supply (V)", "output 1 dB compression (mVppd)",
+          "Compression, 10 MHz, extracted core")
+    label(harmonic, "vctrl scaled to 1.2 V supply (V)", "HD3 at 100 mVppd out (dBc)",
+          "Third harmonic, 10 MHz, extracted core")
     finish(figure, path, run)
 
 
@@ -80,21 +112,30 @@ def wake_plot(spec, path, run):
     finish(figure, path, run)
 
 
+PLOTS = {
+    "gain": (gain_plot, "gain_vs_vctrl.png"),
+    "ac": (ac_plot, "ac_max_gain.png"),
+    "wake": (wake_plot, "wake_tt.png"),
+    "model": (model_plot, "model_vs_transistors.png"),
+    "large_signal": (large_signal_plot, "large_signal_vs_vctrl.png"),
+}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run.")
     parser.add_argument("--spec", default="build/signoff/vga/spec", help="the run's spec folder")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     parser.add_argument("--run", required=True, help="the run's name, printed on every plot")
+    parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="draw these plots alone")
     args = parser.parse_args()
 
     # Draw each plot from the run's own records
     spec, out = Path(args.spec), Path(args.out)
     if not spec.is_dir():
         raise SystemExit(f"plots: {spec} is not a sign-off run's spec folder")
-    gain_plot(spec, out / "gain_vs_vctrl.png", args.run)
-    ac_plot(spec, out / "ac_max_gain.png", args.run)
-    wake_plot(spec, out / "wake_tt.png", args.run)
-    model_plot(spec, out / "model_vs_transistors.png", args.run)
+    for name in args.only or PLOTS:
+        draw, file_name = PLOTS[name]
+        draw(spec, out / file_name, args.run)
 
 
 if __name__ == "__main__":

@@ -70,3 +70,22 @@ def test_missing_crossing_raises():
 def test_bad_input_raises(freq, mag_db):
     with pytest.raises(ValueError):
         band_edges(freq, mag_db, 2e4)
+
+
+@pytest.mark.parametrize("low_db, high_db", [(0.8, 0.3), (0.3, 0.8)])
+def test_peaking_counts_the_whole_sweep(low_db, high_db):
+    print("a bump below and a bump above the reference: the larger one is the peaking")
+    freq = np.logspace(2, 11, 901)
+    mag_db = band_pass(freq, 1e6, low_db) + band_pass(freq, 200e6, high_db) - band_pass(freq)
+    result = band_edges(freq, mag_db, 50e6)
+    assert result["peaking_db"] == pytest.approx(max(low_db, high_db), abs=0.05)
+
+
+def test_upper_edge_alone():
+    print("a sweep that never reaches the lower corner still gives the upper edge")
+    freq = np.logspace(6, 11, 501)
+    result = band_edges(freq, band_pass(freq), 50e6, lower=False)
+    assert result["bw_hz"] == pytest.approx(FH, rel=0.01)
+    assert result["fl_hz"] is None
+    with pytest.raises(ValueError, match="below"):
+        band_edges(freq, band_pass(freq), 50e6)

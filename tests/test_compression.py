@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from vga_measure.compression import p1db_from_steps
-from vga_measure.sine import check_record, fit_sine
+from vga_measure.compression import check_inputs, hd3_at_output, measure_steps, p1db_from_steps
+from vga_measure.sine import check_record, fit_harmonics, fit_sine
 
 FREQ = 50e6
 STEP = 200e-9
@@ -100,3 +100,90 @@ def test_bad_record_raises():
         p1db_from_steps(t, vin[:-1], vout, FREQ, windows)
     with pytest.raises(ValueError):
         p1db_from_steps(t[::50], vin[::50], vout[::50], FREQ, windows)
+
+
+def test_harmonic_fit_on_uneven_steps():
+    print("a tone with a -40 dBc third harmonic, an offset and a drift, on uneven steps")
+    t = uneven_time(100e-9, seed=3)
+    phase = 2 * np.pi * FREQ * t
+    y = 0.3 * np.sin(phase + 0.4) + 0.003 * np.cos(3 * phase) + 0.02 * np.sin(2 * phase) - 0.02 + 0.1 * t / 100e-9
+    t, y = check_record(t, y)
+    fit = fit_harmonics(t, y, FREQ, 10e-9, 95e-9)
+    assert fit["periods"] == 4
+    assert fit["amplitudes"][1] == pytest.approx(0.3, rel=1e-6)
+    assert fit["amplitudes"][2] == pytest.approx(0.02, rel=1e-5)
+    assert fit["amplitudes"][3] == pytest.approx(0.003, rel=1e-4)
+    assert fit["amplitudes"][5] == pytest.approx(0.0, abs=1e-8)
+    assert fit["phases_rad"][1] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_harmonic_fit_refuses_coarse_steps():
+    t = np.linspace(0, 100e-9, 81)
+    y = np.sin(2 * np.pi * FREQ * t)
+    fit_harmonics(t, y, FREQ, 0, 100e-9, 3)
+    with pytest.raises(ValueError, match="too long"):
+        fit_harmonics(t, y, FREQ, 0, 100e-9, 7)
+    with pytest.raises(ValueError):
+        fit_harmonics(t, y, FREQ, 0, 100e-9, 0)
+    with pytest.raises(ValueError, match="outside"):
+        fit_harmonics(t, y, FREQ, 50e-9, 150e-9, 3)
+
+
+def test_third_harmonic_of_a_cubic():
+    print("y = x - x^3/30 on a 0.5 V tone: HD3 = (a^2/120) / (1 - a^2/40)")
+    t = uneven_time(STEP * len(INPUTS), seed=5)
+    index = np.minimum((t // STEP).astype(int), len(INPUTS) - 1)
+    amplitude = 12.5 * np.array(INPUTS)[index]
+    x = amplitude * np.sin(2 * np.pi * FREQ * t)
+    windows = [(k * STEP + 40e-9, (k + 1) * STEP - 10e-9) for k in range(len(INPUTS))]
+    steps = measure_steps(t, x / 4, x - x ** 3 / 30, FREQ, windows)
+    for step, a in zip(steps, 12.5 * np.array(INPUTS)):
+        expected = 20 * np.log10((a ** 2 / 120) / (1 - a ** 2 / 40))
+        assert step["hd3_dbc"] == pytest.approx(expected, abs=0.01)
+        assert step["out_mvppd"] == pytest.approx(2000 * a * (1 - a ** 2 / 40), rel=1e-5)
+
+
+def test_hd3_interpolates_in_db_of_output():
+    steps = [{"out_mvppd": 50.0, "hd3_dbc": -60.0},
+             {"out_mvppd": 200.0, "hd3_dbc": -36.0},
+             {"out_mvppd": 400.0, "hd3_dbc": -24.0}]
+    assert hd3_at_output(steps, 100.0) == pytest.approx(-48.0)
+    assert hd3_at_output(steps, 200.0) == pytest.approx(-36.0)
+    assert hd3_at_output(steps, 300.0) == pytest.approx(-36.0 + 12.0 * np.log10(1.5) / np.log10(2))
+
+
+@pytest.mark.parametrize("level", [20.0, 500.0])
+def test_hd3_outside_the_steps_raises(level):
+    steps = [{"out_mvppd": 50.0, "hd3_dbc": -60.0}, {"out_mvppd": 200.0, "hd3_dbc": -36.0}]
+    with pytest.raises(ValueError, match="bracket"):
+        hd3_at_output(steps, level)
+
+
+def test_hd3_bad_steps_raise():
+    with pytest.raises(ValueError):
+        hd3_at_output([], 100.0)
+    with pytest.raises(ValueError):
+        hd3_at_output([{"out_mvppd": 50.0, "hd3_dbc": -60.0}], 100.0)
+    with pytest.raises(ValueError):
+        hd3_at_output([{"out_mvppd": 50.0, "hd3_dbc": -60.0}, {"out_mvppd": 200.0, "hd3_dbc": -36.0}], None)
+    with pytest.raises(KeyError):
+        hd3_at_output([{"out_mvppd": 50.0}, {"out_mvppd": 200.0}], 100.0)
+
+
+def test_inputs_follow_the_step_list():
+    steps = [{"in_mvppd": value} for value in (2.0, 4.0, 14.0)]
+    check_inputs(steps, [0.01, 0.02, 0.07])
+    with pytest.raises(ValueError, match="step 2"):
+        check_inputs(steps, [0.01, 0.02, 0.1])
+    with pytest.raises(ValueError, match="step 1"):
+        check_inputs([steps[1], steps[0], steps[2]], [0.01, 0.02, 0.07])
+
+
+def test_inputs_bad_step_list_raises():
+    steps = [{"in_mvppd": value} for value in (2.0, 4.0)]
+    with pytest.raises(ValueError):
+        check_inputs(steps, [0.01, 0.02, 0.07])
+    with pytest.raises(ValueError):
+        check_inputs(steps, None)
+    with pytest.raises(ValueError):
+        check_inputs(steps, [0.01, -0.02])

@@ -14,10 +14,12 @@ def _crossing(log_freq, mag_db, target):
     return None
 
 
-def band_edges(freq, mag_db, f_ref):
+def band_edges(freq, mag_db, f_ref, lower=True):
     """Return bw_hz, fl_hz, peaking_db and ref_db of a magnitude response.
 
     The reference level is the magnitude at f_ref, interpolated in log frequency.
+    peaking_db is the largest magnitude above it anywhere in the sweep, or zero.
+    With lower=False the lower edge is not searched and fl_hz is None.
     """
     freq = series("freq", freq, min_length=3)
     mag_db = series("mag_db", mag_db, min_length=3)
@@ -41,6 +43,14 @@ def band_edges(freq, mag_db, f_ref):
     log_bw = _crossing(log_up, mag_up, target)
     if log_bw is None:
         raise ValueError("the magnitude never falls 3 dB above f_ref within the sweep")
+    result = {
+        "bw_hz": float(10.0 ** log_bw),
+        "fl_hz": None,
+        "peaking_db": float(max(np.max(mag_db), ref_db) - ref_db),
+        "ref_db": ref_db,
+    }
+    if not lower:
+        return result
 
     # Search downward from f_ref
     below = freq < f_ref
@@ -49,10 +59,5 @@ def band_edges(freq, mag_db, f_ref):
     log_fl = _crossing(log_down, mag_down, target)
     if log_fl is None:
         raise ValueError("the magnitude never falls 3 dB below f_ref within the sweep")
-
-    return {
-        "bw_hz": float(10.0 ** log_bw),
-        "fl_hz": float(10.0 ** log_fl),
-        "peaking_db": float(np.max(mag_up) - ref_db),
-        "ref_db": ref_db,
-    }
+    result["fl_hz"] = float(10.0 ** log_fl)
+    return result
