@@ -97,6 +97,8 @@ def large_signal_plot(spec, path, run):
           "Compression, 10 MHz, extracted core")
     label(harmonic, "vctrl scaled to 1.2 V supply (V)", "HD3 at 100 mVppd out (dBc)",
           "Third harmonic, 10 MHz, extracted core")
+    compression.set_ylim(bottom=0)
+    compression.legend(fontsize=8, loc="lower right")
     finish(figure, path, run)
 
 
