@@ -52,8 +52,8 @@ foreach level 0.1 0.5 0.9
     let record = 2.3e-06
   end
 
-  * step the tone, at most 32 points a period
-  tran 1n $&record 0 3.125n
+  * step the tone, with time steps of at most a 24th of a period
+  tran 1n $&record 0 4.1666667n
   let vin_diff = v(inp) - v(inn)
   let vout_diff = v(outp) - v(outn)
   wrdata p1db_{$level}.dat vin_diff vout_diff

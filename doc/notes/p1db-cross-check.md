@@ -11,3 +11,5 @@ The second method runs one transient of the analog top for each input level, wit
 | 100.0 mVppd | 718 mVppd | 17.12 dB | 1.10 dB |
 
 Interpolating between the two upper levels puts the 1 dB point at 690 mVppd at the output. The p1db bench gave 691.5 mVppd on the same files (`signoff sim signoff/vga.toml p1db --corner tt --schematic`). The two methods agree within 0.3%, so the margin over the budget is real. It comes from the output stage's swing, about the tail current times R_par on each side, which the revised cell kept.
+
+The p1db bench has since moved to a stepped 10 MHz tone at vctrl 0.1, 0.5 and 0.9 V, and doc/notes/large-signal-three-levels.md gives its own cross-check.
