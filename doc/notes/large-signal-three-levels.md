@@ -7,7 +7,7 @@ The p1db bench measures the output 1 dB compression point and the third harmonic
 | Output (mVppd) | 10 | 20 | 70 | 105 | 200 | 400 | 560 | 800 | 1100 |
 | Settling periods | 1 | 1 | 1 | 1 | 2 | 3 | 3 | 3 | 3 |
 
-Each step is fitted over the one period after its settling time, with an offset, a drift and the first seven harmonics on the simulator's own time points, at most 3.125 ns (32 points a period) apart. The 0.1 V level stops after the 800 mVppd step, where its input already swings 0.4 V a side. The post script checks that the fitted inputs rise in the ratios of the step list, so a deck and a post script that disagree fail.
+Each step is fitted over the one period after its settling time, with an offset, a drift and the first seven harmonics on the simulator's own time points, at most 4.17 ns (24 points a period) apart. The 0.1 V level stops after the 800 mVppd step, where its input already swings 0.4 V a side. The post script checks that the fitted inputs rise in the ratios of the step list, so a deck and a post script that disagree fail.
 
 | Figure | Meaning |
 |---|---|
@@ -21,19 +21,19 @@ The tone sits 18 times above the highest lower corner (0.55 MHz at ff_cold, from
 
 ## Figures
 
-The figures below come from `signoff sim signoff/vga.toml p1db --corner CORNER` on commit e18bf78, with the extracted core and the other blocks as schematics.
+The figures below come from `signoff sim signoff/vga.toml p1db --corner CORNER` on commit 8cab428, with the extracted core and the other blocks as schematics.
 
 | Corner | 1 dB point, 0.1 V | 1 dB point, 0.5 V | 1 dB point, 0.9 V | HD3, 0.1 V | HD3, 0.5 V | HD3, 0.9 V |
 |---|---|---|---|---|---|---|
-| tt | 659.9 mVppd | 738.4 mVppd | 649.6 mVppd | -25.2 dBc | -35.8 dBc | -62.9 dBc |
-| ss_cold | 367.2 mVppd | 510.9 mVppd | 473.0 mVppd | -22.6 dBc | -33.2 dBc | -57.8 dBc |
-| ss_hot | 632.0 mVppd | 726.2 mVppd | 617.4 mVppd | -27.1 dBc | -38.2 dBc | -62.5 dBc |
-| ff_cold | 672.8 mVppd | 768.4 mVppd | 626.7 mVppd | -23.4 dBc | -33.4 dBc | -60.0 dBc |
-| ff_hot | 693.2 mVppd | 660.5 mVppd | 517.1 mVppd | -27.6 dBc | -38.6 dBc | -58.5 dBc |
+| tt | 660.8 mVppd | 740.1 mVppd | 650.5 mVppd | -25.2 dBc | -36.0 dBc | -63.2 dBc |
+| ss_cold | 363.9 mVppd | 510.0 mVppd | 473.5 mVppd | -22.6 dBc | -33.4 dBc | -57.6 dBc |
+| ss_hot | 627.6 mVppd | 725.9 mVppd | 617.7 mVppd | -27.1 dBc | -38.4 dBc | -62.3 dBc |
+| ff_cold | 669.7 mVppd | 769.2 mVppd | 627.5 mVppd | -23.4 dBc | -33.5 dBc | -60.6 dBc |
+| ff_hot | 694.0 mVppd | 661.7 mVppd | 517.5 mVppd | -27.6 dBc | -38.8 dBc | -58.7 dBc |
 
 doc/large_signal_vs_vctrl.png draws them against vctrl. It was made from the same run folders with `python3 scripts/plots.py --spec SPEC --only large_signal --run NAME`, where SPEC holds the five corners' folders under p1db/. `make plots` draws it from a whole run with the other plots.
 
-Below maximum gain the gain first expands and then compresses, so the 1 dB point lies where the output saturates. At 0.1 V at tt the gain rises 5.3 dB above its small-signal value near 370 mVppd, and the output then holds near 660 mVppd. At ss_cold it saturates at 367 mVppd. The last step of the 0.1 V level compresses by 1.59 dB at ff_cold, the least of the five corners, and a corner whose record never reaches 1 dB fails the bench. The third harmonic at 100 mVppd of output is -22.6 to -27.6 dBc at 0.1 V and -33.2 to -38.6 dBc at 0.5 V, against -57.8 to -62.9 dBc at 0.9 V. An output of 200 mVppd at the low-gain end is therefore deep in this region.
+Below maximum gain the gain first expands and then compresses, so the 1 dB point lies where the output saturates. At 0.1 V at tt the gain rises 5.3 dB above its small-signal value near 370 mVppd, and the output then holds near 660 mVppd. At ss_cold it saturates at 364 mVppd. The last step of the 0.1 V level compresses by 1.63 dB at ff_cold, the least of the five corners, and a corner whose record never reaches 1 dB fails the bench. The third harmonic at 100 mVppd of output is -22.6 to -27.6 dBc at 0.1 V and -33.4 to -38.8 dBc at 0.5 V, against -57.6 to -63.2 dBc at 0.9 V. An output of 200 mVppd at the low-gain end is therefore deep in this region.
 
 ## Slow gain drift at the low-gain end
 
@@ -50,20 +50,21 @@ The references' decks were made from the bench's run deck and were not kept in t
 
 | Level | Figure | Record | 10 MHz reference | 50 MHz stepped deck |
 |---|---|---|---|---|
-| 0.1 V | 1 dB point | 659.9 mVppd | 662.5 mVppd | |
-| 0.5 V | 1 dB point | 738.4 mVppd | 733.3 mVppd | |
-| 0.9 V | 1 dB point | 649.6 mVppd | 656.9 mVppd | 679.4 mVppd |
+| 0.1 V | 1 dB point | 660.8 mVppd | 662.5 mVppd | |
+| 0.5 V | 1 dB point | 740.2 mVppd | 733.3 mVppd | |
+| 0.9 V | 1 dB point | 650.5 mVppd | 656.9 mVppd | 679.4 mVppd |
 | 0.1 V | HD3 at 94.0 mVppd | -26.1 dBc | -25.8 dBc | |
-| 0.5 V | HD3 at 104.6 mVppd | -35.1 dBc | -34.9 dBc | |
-| 0.9 V | HD3 at 119.3 mVppd | -60.1 dBc | -60.5 dBc | |
+| 0.5 V | HD3 at 104.6 mVppd | -35.3 dBc | -34.9 dBc | |
+| 0.9 V | HD3 at 119.3 mVppd | -60.4 dBc | -60.5 dBc | |
 
-The record agrees with the 10 MHz references within 1.1% in compression and 0.4 dB in third harmonic. At 0.9 V the linear interpolation over the 3 dB step from 560 to 800 mVppd reads 1.1% low, on the safe side of the p1db row. At the step itself (800 mVppd) the record gave 1.160 dB of compression at 699.7 mVppd and the reference 1.162 dB at 699.6 mVppd. The 50 MHz deck reads 3.4% higher than the 10 MHz reference, and at ss_cold it gave 484.6 mVppd against the record's 473.0 mVppd, so the compression at maximum gain rises slightly with frequency. The p1db row holds with a wide margin either way.
+The record agrees with the 10 MHz references within 1.0% in compression and 0.5 dB in third harmonic. At 0.9 V the linear interpolation over the 3 dB step from 560 to 800 mVppd reads 1.0% low, on the safe side of the p1db row. At the step itself (800 mVppd) the record gave 1.158 dB of compression at 699.8 mVppd and the reference 1.162 dB at 699.6 mVppd. The 50 MHz deck reads 3.4% higher than the 10 MHz reference, and at ss_cold it gave 484.6 mVppd against the record's 473.5 mVppd, so the compression at maximum gain rises slightly with frequency. The p1db row holds with a wide margin either way.
 
 ## Cost
 
 | Run | tt | ss_cold |
 |---|---|---|
 | earlier deck, 50 MHz, 0.9 V only (d3926c2) | 141.1 s | 157.7 s |
-| this record, three levels (e18bf78) | 176.6 s | 183.5 s |
+| this record, three levels, 24 points a period (8cab428) | 153.6 s | 171.8 s |
+| the same with 32 points a period (e18bf78) | 176.6 s | 183.5 s |
 
-The times are the user and system CPU seconds of `signoff sim`. A first version with three more steps (140 mVppd, 280 mVppd and 1.6 Vppd, with the 0.1 V level run up to 1.1 Vppd) took 224.9 s at tt and gave the same figures within 0.6 mVppd and 0.07 dB. The large steps cost most, because their settling is set by the drift and their clipped waveforms take up to 81 time points a period, against 36 for a small step (0.1 V at tt). The record holds 3480 time points in all, against 5475 in the earlier deck, but each costs more Newton iterations. The 10 MHz references took 1012 s together.
+The times are the user and system CPU seconds of `signoff sim`. The record with 32 points a period gave figures within 0.9% and 0.6 dB of these at every corner. A first version with three more steps (140 mVppd, 280 mVppd and 1.6 Vppd, with the 0.1 V level run up to 1.1 Vppd) took 224.9 s at tt and gave the same figures within 0.6 mVppd and 0.07 dB. The large steps cost most, because their settling is set by the drift and their clipped waveforms take up to 79 time points a period, against 29 for a small step (0.1 V at tt). The record holds 3150 time points in all at tt, against 5475 in the earlier deck, but each costs more Newton iterations. The 10 MHz references took 1012 s together.
