@@ -26,13 +26,13 @@ Con outn 0 200f
 * The drawn core's devices are renumbered in its extraction, so each load and tail current is
 * read from a copy of the device and its enable switch at the same gate and drain voltages,
 * which carries the same DC current.
-Bsvcp svcp 0 V = v(xdut.vcp)
-Bstrim strim 0 V = v(xdut.trim)
-Bsnb snbias 0 V = v(xdut.nbias)
-Bs1p ds1p 0 V = v(xdut.xcore.s1p)
-Bs1n ds1n 0 V = v(xdut.xcore.s1n)
-Bs2p ds2p 0 V = v(xdut.xcore.s2p)
-Bs2n ds2n 0 V = v(xdut.xcore.s2n)
+Bsvcp svcp 0 V = v(xdut.xopen.vcp)
+Bstrim strim 0 V = v(xdut.xopen.trim)
+Bsnb snbias 0 V = v(xdut.xopen.nbias)
+Bs1p ds1p 0 V = v(xdut.xopen.xcore.s1p)
+Bs1n ds1n 0 V = v(xdut.xopen.xcore.s1n)
+Bs2p ds2p 0 V = v(xdut.xopen.xcore.s2p)
+Bs2n ds2n 0 V = v(xdut.xopen.xcore.s2n)
 Bs3p ds3p 0 V = v(outp)
 Bs3n ds3n 0 V = v(outn)
 Vl1p ds1p l1p 0
@@ -59,76 +59,76 @@ XSL3P l3p svcp sl3p vdd sg13_lv_pmos w=24u l=0.5u ng=4
 XSL3PS sl3p 0 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 XSL3N l3n svcp sl3n vdd sg13_lv_pmos w=24u l=0.5u ng=4
 XSL3NS sl3n 0 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
-Bts1pa dts1pa 0 V = v(xdut.xcore.xs1_spa)
+Bts1pa dts1pa 0 V = v(xdut.xopen.xcore.xs1_spa)
 Vts1pa dts1pa tts1pa 0
 XTS1PAS tts1pa vdd itts1pa 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS1PA itts1pa snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts1na dts1na 0 V = v(xdut.xcore.xs1_sna)
+Bts1na dts1na 0 V = v(xdut.xopen.xcore.xs1_sna)
 Vts1na dts1na tts1na 0
 XTS1NAS tts1na vdd itts1na 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS1NA itts1na snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts1pb dts1pb 0 V = v(xdut.xcore.xs1_spb)
+Bts1pb dts1pb 0 V = v(xdut.xopen.xcore.xs1_spb)
 Vts1pb dts1pb tts1pb 0
 XTS1PBS tts1pb vdd itts1pb 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS1PB itts1pb snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts1nb dts1nb 0 V = v(xdut.xcore.xs1_snb)
+Bts1nb dts1nb 0 V = v(xdut.xopen.xcore.xs1_snb)
 Vts1nb dts1nb tts1nb 0
 XTS1NBS tts1nb vdd itts1nb 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS1NB itts1nb snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts2ap dts2ap 0 V = v(xdut.xcore.xs2a_sp)
+Bts2ap dts2ap 0 V = v(xdut.xopen.xcore.xs2a_sp)
 Vts2ap dts2ap tts2ap 0
 XTS2APS tts2ap vdd itts2ap 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS2AP itts2ap snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts2an dts2an 0 V = v(xdut.xcore.xs2a_sn)
+Bts2an dts2an 0 V = v(xdut.xopen.xcore.xs2a_sn)
 Vts2an dts2an tts2an 0
 XTS2ANS tts2an vdd itts2an 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS2AN itts2an snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts2bp dts2bp 0 V = v(xdut.xcore.xs2b_sp)
+Bts2bp dts2bp 0 V = v(xdut.xopen.xcore.xs2b_sp)
 Vts2bp dts2bp tts2bp 0
 XTS2BPS tts2bp vdd itts2bp 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS2BP itts2bp snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts2bn dts2bn 0 V = v(xdut.xcore.xs2b_sn)
+Bts2bn dts2bn 0 V = v(xdut.xopen.xcore.xs2b_sn)
 Vts2bn dts2bn tts2bn 0
 XTS2BNS tts2bn vdd itts2bn 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS2BN itts2bn snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts3ap dts3ap 0 V = v(xdut.xcore.xs3a_sp)
+Bts3ap dts3ap 0 V = v(xdut.xopen.xcore.xs3a_sp)
 Vts3ap dts3ap tts3ap 0
 XTS3APS tts3ap vdd itts3ap 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS3AP itts3ap snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts3an dts3an 0 V = v(xdut.xcore.xs3a_sn)
+Bts3an dts3an 0 V = v(xdut.xopen.xcore.xs3a_sn)
 Vts3an dts3an tts3an 0
 XTS3ANS tts3an vdd itts3an 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS3AN itts3an snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts3bp dts3bp 0 V = v(xdut.xcore.xs3b_sp)
+Bts3bp dts3bp 0 V = v(xdut.xopen.xcore.xs3b_sp)
 Vts3bp dts3bp tts3bp 0
 XTS3BPS tts3bp vdd itts3bp 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS3BP itts3bp snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts3bn dts3bn 0 V = v(xdut.xcore.xs3b_sn)
+Bts3bn dts3bn 0 V = v(xdut.xopen.xcore.xs3b_sn)
 Vts3bn dts3bn tts3bn 0
 XTS3BNS tts3bn vdd itts3bn 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS3BN itts3bn snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts3cp dts3cp 0 V = v(xdut.xcore.xs3c_sp)
+Bts3cp dts3cp 0 V = v(xdut.xopen.xcore.xs3c_sp)
 Vts3cp dts3cp tts3cp 0
 XTS3CPS tts3cp vdd itts3cp 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS3CP itts3cp snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts3cn dts3cn 0 V = v(xdut.xcore.xs3c_sn)
+Bts3cn dts3cn 0 V = v(xdut.xopen.xcore.xs3c_sn)
 Vts3cn dts3cn tts3cn 0
 XTS3CNS tts3cn vdd itts3cn 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS3CN itts3cn snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts3dp dts3dp 0 V = v(xdut.xcore.xs3d_sp)
+Bts3dp dts3dp 0 V = v(xdut.xopen.xcore.xs3d_sp)
 Vts3dp dts3dp tts3dp 0
 XTS3DPS tts3dp vdd itts3dp 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS3DP itts3dp snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts3dn dts3dn 0 V = v(xdut.xcore.xs3d_sn)
+Bts3dn dts3dn 0 V = v(xdut.xopen.xcore.xs3d_sn)
 Vts3dn dts3dn tts3dn 0
 XTS3DNS tts3dn vdd itts3dn 0 sg13_lv_nmos w=66u l=0.13u ng=12
 XTS3DN itts3dn snbias 0 0 sg13_lv_nmos w=110u l=1u ng=10
-Bts1f dts1f 0 V = v(xdut.xcore.xs1_sf)
+Bts1f dts1f 0 V = v(xdut.xopen.xcore.xs1_sf)
 XTS1FS dts1f vdd itts1f 0 sg13_lv_nmos w=22u l=0.13u ng=2
 XTS1F itts1f snbias 0 0 sg13_lv_nmos w=33u l=1u ng=3
 
 .control
-save xdut.xcore.xs1_spa xdut.xcore.xs1_sna xdut.xcore.xs1_spb xdut.xcore.xs1_snb xdut.xcore.xs1_sf xdut.xcore.xs2a_sp xdut.xcore.xs2a_sn xdut.xcore.xs2b_sp xdut.xcore.xs2b_sn xdut.xcore.xs3a_sp xdut.xcore.xs3a_sn xdut.xcore.xs3b_sp xdut.xcore.xs3b_sn xdut.xcore.xs3c_sp xdut.xcore.xs3c_sn xdut.xcore.xs3d_sp xdut.xcore.xs3d_sn xdut.vcp xdut.vcn vdd outp outn ratio
+save xdut.xopen.xcore.xs1_spa xdut.xopen.xcore.xs1_sna xdut.xopen.xcore.xs1_spb xdut.xopen.xcore.xs1_snb xdut.xopen.xcore.xs1_sf xdut.xopen.xcore.xs2a_sp xdut.xopen.xcore.xs2a_sn xdut.xopen.xcore.xs2b_sp xdut.xopen.xcore.xs2b_sn xdut.xopen.xcore.xs3a_sp xdut.xopen.xcore.xs3a_sn xdut.xopen.xcore.xs3b_sp xdut.xopen.xcore.xs3b_sn xdut.xopen.xcore.xs3c_sp xdut.xopen.xcore.xs3c_sn xdut.xopen.xcore.xs3d_sp xdut.xopen.xcore.xs3d_sn xdut.xopen.vcp xdut.xopen.vcn vdd outp outn ratio
 save itts1pa itts1na itts1pb itts1nb itts1f itts2ap itts2an itts2bp itts2bn itts3ap itts3an itts3bp itts3bn itts3cp itts3cn itts3dp itts3dn
 save i(vl1p) i(vl1n) i(vt1p) i(vt1n) i(vl2p) i(vl2n) i(vl3p) i(vl3n) i(vts1pa) i(vts1na) i(vts1pb) i(vts1nb) i(vts2ap) i(vts2an) i(vts2bp) i(vts2bn) i(vts3ap) i(vts3an) i(vts3bp) i(vts3bn) i(vts3cp) i(vts3cn) i(vts3dp) i(vts3dn)
 * A step just under 1/240 puts 0.1 and 0.9 V (scaled) on the grid and keeps the end at vdd.
@@ -157,13 +157,13 @@ let tail_vds_mv = tail * 1000
 echo "tail_vds_mv = $&tail_vds_mv"
 
 * servo distance from its rails and vcn below vdd, at both pin ends
-let last = length(v(xdut.vcp)) - 1
-let vcp_low = v(xdut.vcp)[0]
-let vcp_high = v(xdut.vcp)[last]
+let last = length(v(xdut.xopen.vcp)) - 1
+let vcp_low = v(xdut.xopen.vcp)[0]
+let vcp_high = v(xdut.xopen.vcp)[last]
 let vcp_margin_low_mv = min(vcp_low, top - vcp_low) * 1000
 let vcp_margin_high_mv = min(vcp_high, top - vcp_high) * 1000
-let vcn_margin_low_mv = (top - v(xdut.vcn)[0]) * 1000
-let vcn_margin_high_mv = (top - v(xdut.vcn)[last]) * 1000
+let vcn_margin_low_mv = (top - v(xdut.xopen.vcn)[0]) * 1000
+let vcn_margin_high_mv = (top - v(xdut.xopen.vcn)[last]) * 1000
 echo "vcp_margin_low_mv = $&vcp_margin_low_mv"
 echo "vcp_margin_high_mv = $&vcp_margin_high_mv"
 echo "vcn_margin_low_mv = $&vcn_margin_low_mv"
@@ -233,8 +233,8 @@ let cm_move_mv = (vecmax(cm_range) - vecmin(cm_range)) * 1000
 echo "cm_move_mv = $&cm_move_mv"
 
 * servo margins over the control range
-let vcp_range = v(xdut.vcp)[$&range_start,$&range_end]
-let vcn_range = v(xdut.vcn)[$&range_start,$&range_end]
+let vcp_range = v(xdut.xopen.vcp)[$&range_start,$&range_end]
+let vcn_range = v(xdut.xopen.vcn)[$&range_start,$&range_end]
 let vcp_margin_mv = min(vecmin(vcp_range), top - vecmax(vcp_range)) * 1000
 let vcn_margin_mv = (top - vecmax(vcn_range)) * 1000
 echo "vcp_margin_mv = $&vcp_margin_mv"

@@ -38,7 +38,7 @@ def law_deck(corner):
         "",
         "* bias and generator with their own vcn and vcp loops closed",
         "XBIAS en nbias pbias ok vdd 0 vga_bias",
-        "XCTRL vctrl vcn vcn vcp vcp vcm en nbias pbias vdd 0 vga_ctrl",
+        "XCTRL vctrl vcn vcn vcp vcp gpass gpass d2 d2 vcm en nbias pbias vdd 0 vga_ctrl",
         "",
         "* one unit cell, a small differential step about vcm",
         "Vd d 0 0",

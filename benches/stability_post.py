@@ -8,10 +8,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from vga_measure.dataio import read_table  # noqa: E402
-from vga_measure.loop import loop_gain_double_injection, phase_margin  # noqa: E402
+from vga_measure.loop import loop_gain_double_injection, phase_margin, smallest_margin  # noqa: E402
 
-LOOPS = ("servo_low", "servo_high", "vcn_low", "vcn_mid", "trim_low", "trim_high",
-         "cm_released", "cm_fast", "offset_released", "offset_fast")
+GENERATOR_LOOPS = ("servo", "vcn", "regulator", "converter", "trim")
+OFFSET_LOOPS = ("cm_released", "cm_fast", "offset_released", "offset_fast")
+LOOPS = tuple(f"{loop}_{level}" for level in ("low", "mid", "high") for loop in GENERATOR_LOOPS) + \
+    tuple(f"{loop}_{level}" for level in ("low", "high") for loop in OFFSET_LOOPS)
 
 
 def loop_figures(folder, name):
@@ -22,7 +24,7 @@ def loop_figures(folder, name):
         raise ValueError(f"{name}: the two runs have different frequency points")
     loop_gain = loop_gain_double_injection(voltage_run["v_drv"], voltage_run["v_rcv"],
                                            current_run["i_probe"])
-    return phase_margin(freq, loop_gain)
+    return phase_margin(freq.real, loop_gain)
 
 
 def main():
@@ -30,7 +32,7 @@ def main():
 
     # Measure each loop and keep the smallest margin
     # Every loop is tried before the bench fails, so one unmeasurable loop does not hide the others.
-    margins = []
+    margins = {}
     failed = []
     for name in LOOPS:
         try:
@@ -42,10 +44,13 @@ def main():
         print(f"stability: {name} loop, {figures['dc_gain_db']:.1f} dB at the lowest frequency, "
               f"crossing at {figures['ugf_hz'] / 1e6:.4g} MHz")
         print(f"pm_{name}_deg = {figures['pm_deg']:.2f}")
-        margins.append(figures["pm_deg"])
+        margins[name] = figures["pm_deg"]
     if failed:
         raise SystemExit(f"stability: no margin for {', '.join(failed)}")
-    print(f"pm_deg = {min(margins):.2f}")
+    name, margin = smallest_margin(margins)
+    print(f"stability: smallest margin in the {name} loop")
+    print(f"pm_deg = {margin:.2f}")
+
 
 if __name__ == "__main__":
     main()

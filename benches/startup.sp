@@ -34,12 +34,12 @@ Con2 outn2 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
-save x1.nbias x1.pbias x2.nbias x2.pbias ok1 ok2 vdd2
+save x1.xopen.nbias x1.xopen.pbias x2.xopen.nbias x2.xopen.pbias ok1 ok2 vdd2
 tran 1n 3u 0 1n
-let nbias_edge = v(x1.nbias)
-let nbias_ramp = v(x2.nbias)
-let pbias_edge = v(x1.pbias)
-let pbias_ramp = v(x2.pbias)
+let nbias_edge = v(x1.xopen.nbias)
+let nbias_ramp = v(x2.xopen.nbias)
+let pbias_edge = v(x1.xopen.pbias)
+let pbias_ramp = v(x2.xopen.pbias)
 let ok_edge = v(ok1)
 let ok_ramp = v(ok2)
 wrdata startup.dat nbias_edge nbias_ramp pbias_edge pbias_ramp ok_edge ok_ramp

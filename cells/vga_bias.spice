@@ -104,4 +104,19 @@ XMO1 runb run vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMO2 runb run vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMO3 ok runb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMO4 ok runb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* estimated wire loads
+* Metal2 at 0.18 fF/um inside the block (doc/notes/vga_top-floorplan.md). They stand until the
+* bias is drawn.
+* PMOS gate line to the mirror, the nbias feed and the detector, 40 um
+CWPG pgate vss 7f
+* NMOS gate line to the pair, the pbias feed and the detector, 30 um
+CWNG ngate vss 5f
+* cascode gate line, 30 um
+CWCS cascode vss 5f
+* eight-fold side's drain, 10 um
+CWDR drain vss 2f
+* detector nodes, 15 um each
+CWID idle vss 3f
+CWRN run vss 3f
 .ends vga_bias

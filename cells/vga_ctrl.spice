@@ -1,5 +1,5 @@
 * Control-voltage generator
-.subckt vga_ctrl vctrl vcn vcn_rcv vcp vcp_rcv vcm en nbias pbias vdd vss
+.subckt vga_ctrl vctrl vcn vcn_rcv vcp vcp_rcv gpass gpass_rcv d2 d2_rcv vcm en nbias pbias vdd vss
 
 * enable inverter
 * minimum logic devices, PMOS twice as wide
@@ -54,7 +54,8 @@ XML1 m1t m1t vss vss sg13_lv_nmos w=2u l=1u
 * matched to XML1
 XML2 gpass m1t vss vss sg13_lv_nmos w=2u l=1u
 * wide pass device keeps its gate low enough for the PMOS-input OTA
-XMPS pt gpass xt vss sg13_lv_nmos w=20u l=1u ng=2
+* Its gate is on gpass_rcv, so the I_T regulator can be broken at that pin.
+XMPS pt gpass_rcv xt vss sg13_lv_nmos w=20u l=1u ng=2
 * R_T sets I_T near 6.4 uA at tt
 XRT xt vss vss rppd w=1u l=132u b=0
 * 150 fF sets the OTA's dominant pole against the pass device's gate
@@ -113,7 +114,8 @@ XMP2 d2 g1 aa vdd sg13_lv_pmos w=160u l=0.5u ng=16
 * matched to XMP2
 XMP4 outc g3 aa vdd sg13_lv_pmos w=160u l=0.5u ng=16
 * feed of aa, in triode within 60 mV of vdd at the low-gain end
-XMPF aa d2 vdd vdd sg13_lv_pmos w=4u l=1u
+* Its gate is on d2_rcv, so the converter's d2 to aa loop can be broken at that pin.
+XMPF aa d2_rcv vdd vdd sg13_lv_pmos w=4u l=1u
 * top-of-range clamp
 * Above V_hi the excess I_b/4 flows from d2 into aa here instead of charging d2 to vdd, so d2
 * stays at its working level and aa stops about 0.35 V below vdd with P4 off. Leaving d2 to
@@ -348,4 +350,36 @@ XMD10 d2s enb vss vss sg13_lv_nmos w=0.5u l=2u
 XMU10 aa en aas vdd sg13_lv_pmos w=0.5u l=0.5u
 * upper half of the stack
 XMU11 aas en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+
+* estimated wire loads
+* Metal2 at 0.18 fF/um inside the block (doc/notes/vga_top-floorplan.md). They stand until the
+* generator is drawn.
+* regulator output to the pass gate and XCT, 20 um
+CWGP gpass vss 4f
+* pass device source, R_T and XMI2's gate, 20 um
+CWXT xt vss 4f
+* converter node d2 across the feed, the clamp and the cascode, 30 um
+CWD2 d2 vss 5f
+* aa along the two 160 um source rows, 40 um
+CWAA aa vss 7f
+* converter gates g1 and g3, 40 and 30 um
+CWG1 g1 vss 7f
+CWG3 g3 vss 5f
+* output mirror gate line, 30 um
+CWOC outc vss 5f
+* cascode bias line to four cascodes, 60 um
+CWVC vcas vss 10f
+* replica output across the four sides, 60 um
+CWOR outr vss 10f
+* replica load source s3, 20 um
+CWS3 s3 vss 4f
+* replica gate lines of vcn and vcp, 60 um each
+CWNR vcn_rcv vss 10f
+CWPR vcp_rcv vss 10f
+* servo and vcn amplifier first-stage outputs, 20 um each
+CWOA oa vss 4f
+CWO1 o1 vss 4f
+* nulling resistor nodes, 10 um each
+CWZA za vss 2f
+CWCZ cz vss 2f
 .ends vga_ctrl

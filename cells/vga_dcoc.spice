@@ -105,4 +105,21 @@ XM32 vclamp fastb vref vdd sg13_lv_pmos w=0.5u l=0.13u
 XM33 vclamp fastb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * series switch keeps the clamps' leakage out of the disabled current
 XM34 cd enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* estimated wire loads
+* Metal2 at 0.18 fF/um inside the block (doc/notes/vga_top-floorplan.md). They stand until the
+* offset loop is drawn.
+* folding nodes, 15 um each
+CWXP xp vss 3f
+CWXN xn vss 3f
+* common-mode diode and the folding sources' gate line, 15 and 30 um
+CWCD cm_drv vss 3f
+CWCR cm_rcv vss 5f
+* cascode and reference lines, 15 and 20 um
+CWCA vcasp vss 3f
+CWRF vref vss 4f
+* mirror gate line under every sink, 30 um
+CWNB nb vss 5f
+* input pair tail, 10 um
+CWTL tail vss 2f
 .ends vga_dcoc

@@ -152,3 +152,14 @@ def test_bad_input_raises():
         loop_gain_double_injection(good, good, good, inject_current=0)
     with pytest.raises(ValueError):
         loop_gain_double_injection(None, good, good)
+
+
+def test_smallest_margin_in_both_orders():
+    print("picking the smallest of unequal margins in both orders")
+    from vga_measure.loop import smallest_margin
+    assert smallest_margin({"servo_low": 48.0, "vcn_low": 61.0}) == ("servo_low", 48.0)
+    assert smallest_margin({"vcn_low": 61.0, "servo_low": 48.0}) == ("servo_low", 48.0)
+    with pytest.raises(ValueError):
+        smallest_margin({})
+    with pytest.raises(ValueError):
+        smallest_margin({"servo_low": float("nan")})

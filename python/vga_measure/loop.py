@@ -75,3 +75,13 @@ def phase_margin(freq, loop_gain):
         "ugf_hz": float(10.0 ** log_ugf),
         "dc_gain_db": float(20.0 * np.log10(magnitude[0])),
     }
+
+
+def smallest_margin(margins):
+    """Return the name and value of the smallest of a dict of phase margins."""
+    if not margins:
+        raise ValueError("no margins given")
+    for name, value in margins.items():
+        number(f"margin of {name}", value)
+    name = min(margins, key=lambda key: margins[key])
+    return name, float(margins[name])

@@ -44,7 +44,7 @@ def simulate_generator(corner):
         "Vdb vddb 0 {vdd}",
         "Ven en 0 {vdd}",
         "XBIAS en nbias pbias ok vddb 0 vga_bias",
-        "XCTRL vctrl vcn vcn vcp vcp vcm en nbias pbias vdd 0 vga_ctrl",
+        "XCTRL vctrl vcn vcn vcp vcp gpass gpass d2 d2 vcm en nbias pbias vdd 0 vga_ctrl",
         "Vc vctrl 0 0",
         _control([
             "save vcn vcp vcm i(Vdd)",
