@@ -13,22 +13,24 @@ Vstep vdd base PWL(0 0 300n 0 310n {vstep})
 Vold old 0 {vdd}
 Vnew new 0 {vdd + vstep}
 
-* en and vctrl follow the supply, vctrl through a ratio
-Ben en 0 V = v(vdd)
+* en tied to the supply, vctrl following it through a ratio
 Vfast fast 0 0
 Vratio ratio 0 0.0833
 Bctl vctrl 0 V = v(vdd) * v(ratio)
 
-* 10 mVppd differential 10 MHz tone through 50 ohm per side
-Vsp sp 0 DC 0.65 AC 0.5 SIN(0.65 2.5m 10e6)
-Vsn sn 0 DC 0.65 AC -0.5 SIN(0.65 -2.5m 10e6)
+* 10 mVppd differential 10 MHz tone through 50 ohm per side, with the small-signal drive in series
+Bsp tp 0 V = 0.65 + 2.5m * sin(2 * pi * 10e6 * time)
+Bsn tn 0 V = 0.65 - 2.5m * sin(2 * pi * 10e6 * time)
+Vsp sp tp DC 0 AC 0.5
+Vsn sn tn DC 0 AC -0.5
 Rsp sp inp 50
 Rsn sn inn 50
 
 * analog top with the sampler load
-XDUT inp inn outp outn vctrl en fast bias_ok vdd 0 vga_top
+XDUT inp inn outp outn vctrl vdd fast bias_ok vdd 0 vga_top
 Cop outp 0 200f
 Con outn 0 200f
+
 
 .control
 set wr_singlescale
@@ -44,23 +46,13 @@ foreach index 0 1
     alter Vratio dc = 0.75
   end
 
-  * small-signal gain at the tone, at the old and at the new supply
+  * supplies of the step
   op
   let supply_old = v(old)
   let supply_new = v(new)
   set supply_old = $&supply_old
   set supply_new = $&supply_new
   destroy
-  ac lin 1 10e6 10e6
-  let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  wrdata supply_step_{$level}_old.dat gain_db
-  destroy
-  alter Vbase dc = $supply_new
-  ac lin 1 10e6 10e6
-  let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  wrdata supply_step_{$level}_new.dat gain_db
-  destroy
-  alter Vbase dc = $supply_old
 
   * step record
   * Steps of at most 2.5 ns keep 40 points a period of the tone, so the transient gain before
@@ -71,6 +63,18 @@ foreach index 0 1
   let supply = v(vdd)
   wrdata supply_step_{$level}.dat vin_diff vout_diff supply
   destroy
+
+  * small-signal gain at the tone, at the old and at the new supply
+  ac lin 1 10e6 10e6
+  let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  wrdata supply_step_{$level}_old.dat gain_db
+  destroy
+  alter Vbase dc = $supply_new
+  ac lin 1 10e6 10e6
+  let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  wrdata supply_step_{$level}_new.dat gain_db
+  destroy
+  alter Vbase dc = $supply_old
 end
 .endc
 .end

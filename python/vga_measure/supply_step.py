@@ -7,18 +7,20 @@ from .sine import check_record, fit_sine
 
 STEP_TOL_V = 0.005
 REFERENCE_TOL_DB = 0.1
+WINDOWS_PER_PERIOD = 10
 
 
 def window_gains(t, vin_diff, vout_diff, freq, start, end):
     """Return the start times and gains in dB of one-period windows from start to end.
 
-    The windows step by half a period, and the last one ends at end.
+    The windows step by a tenth of a period, and the last one ends at end.
     """
     period = 1.0 / freq
-    count = int(np.floor((end - start) / (period / 2) + 1e-9)) - 1
+    spacing = period / WINDOWS_PER_PERIOD
+    count = int(np.floor((end - start) / spacing + 1e-9)) - WINDOWS_PER_PERIOD + 1
     if count < 1:
         raise ValueError(f"segment {start:g} to {end:g} s is shorter than one period")
-    starts = list(start + 0.5 * period * np.arange(count))
+    starts = list(start + spacing * np.arange(count))
     if end - period - starts[-1] > 1e-6 * period:
         starts.append(end - period)
     gains = []
@@ -38,8 +40,8 @@ def supply_step_settling(t, vin_diff, vout_diff, supply, freq, t_step, step_v,
     The supply must sit at its old level before t_step and within STEP_TOL_V
     of old + step_v over the last period. The one-period windows that end
     before t_step must hold the small-signal gain at the old supply,
-    gain_old_db, within REFERENCE_TOL_DB. From t_step on, windows step by half
-    a period, and settle_s is the start of the earliest window from which
+    gain_old_db, within REFERENCE_TOL_DB. From t_step on, windows step by a
+    tenth of a period, and settle_s is the start of the earliest window from which
     every window holds its gain within tol_db of gain_new_db, the small-signal
     gain at the new supply, less t_step. The record must go on for hold_s
     after that. peak_db is the largest deviation from gain_new_db, with its
