@@ -26,8 +26,8 @@ Con outn 0 200f
 * The drawn core's devices are renumbered in its extraction, so each load and tail current is
 * read from a copy of the device and its enable switch at the same gate and drain voltages,
 * which carries the same DC current.
-Bsvcp svcp 0 V = v(xdut.xopen.vcp)
-Bstrim strim 0 V = v(xdut.xopen.trim)
+Bsvcp svcp 0 V = v(xdut.vcp)
+Bstrim strim 0 V = v(xdut.trim)
 Bsnb snbias 0 V = v(xdut.xopen.nbias)
 Bs1p ds1p 0 V = v(xdut.xopen.xcore.s1p)
 Bs1n ds1n 0 V = v(xdut.xopen.xcore.s1n)
@@ -128,7 +128,7 @@ XTS1FS dts1f vdd itts1f 0 sg13_lv_nmos w=22u l=0.13u ng=2
 XTS1F itts1f snbias 0 0 sg13_lv_nmos w=33u l=1u ng=3
 
 .control
-save xdut.xopen.xcore.xs1_spa xdut.xopen.xcore.xs1_sna xdut.xopen.xcore.xs1_spb xdut.xopen.xcore.xs1_snb xdut.xopen.xcore.xs1_sf xdut.xopen.xcore.xs2a_sp xdut.xopen.xcore.xs2a_sn xdut.xopen.xcore.xs2b_sp xdut.xopen.xcore.xs2b_sn xdut.xopen.xcore.xs3a_sp xdut.xopen.xcore.xs3a_sn xdut.xopen.xcore.xs3b_sp xdut.xopen.xcore.xs3b_sn xdut.xopen.xcore.xs3c_sp xdut.xopen.xcore.xs3c_sn xdut.xopen.xcore.xs3d_sp xdut.xopen.xcore.xs3d_sn xdut.xopen.vcp xdut.xopen.vcn vdd outp outn ratio
+save xdut.xopen.xcore.xs1_spa xdut.xopen.xcore.xs1_sna xdut.xopen.xcore.xs1_spb xdut.xopen.xcore.xs1_snb xdut.xopen.xcore.xs1_sf xdut.xopen.xcore.xs2a_sp xdut.xopen.xcore.xs2a_sn xdut.xopen.xcore.xs2b_sp xdut.xopen.xcore.xs2b_sn xdut.xopen.xcore.xs3a_sp xdut.xopen.xcore.xs3a_sn xdut.xopen.xcore.xs3b_sp xdut.xopen.xcore.xs3b_sn xdut.xopen.xcore.xs3c_sp xdut.xopen.xcore.xs3c_sn xdut.xopen.xcore.xs3d_sp xdut.xopen.xcore.xs3d_sn xdut.vcp xdut.vcn vdd outp outn ratio
 save itts1pa itts1na itts1pb itts1nb itts1f itts2ap itts2an itts2bp itts2bn itts3ap itts3an itts3bp itts3bn itts3cp itts3cn itts3dp itts3dn
 save i(vl1p) i(vl1n) i(vt1p) i(vt1n) i(vl2p) i(vl2n) i(vl3p) i(vl3n) i(vts1pa) i(vts1na) i(vts1pb) i(vts1nb) i(vts2ap) i(vts2an) i(vts2bp) i(vts2bn) i(vts3ap) i(vts3an) i(vts3bp) i(vts3bn) i(vts3cp) i(vts3cn) i(vts3dp) i(vts3dn)
 * A step just under 1/240 puts 0.1 and 0.9 V (scaled) on the grid and keeps the end at vdd.
@@ -157,13 +157,13 @@ let tail_vds_mv = tail * 1000
 echo "tail_vds_mv = $&tail_vds_mv"
 
 * servo distance from its rails and vcn below vdd, at both pin ends
-let last = length(v(xdut.xopen.vcp)) - 1
-let vcp_low = v(xdut.xopen.vcp)[0]
-let vcp_high = v(xdut.xopen.vcp)[last]
+let last = length(v(xdut.vcp)) - 1
+let vcp_low = v(xdut.vcp)[0]
+let vcp_high = v(xdut.vcp)[last]
 let vcp_margin_low_mv = min(vcp_low, top - vcp_low) * 1000
 let vcp_margin_high_mv = min(vcp_high, top - vcp_high) * 1000
-let vcn_margin_low_mv = (top - v(xdut.xopen.vcn)[0]) * 1000
-let vcn_margin_high_mv = (top - v(xdut.xopen.vcn)[last]) * 1000
+let vcn_margin_low_mv = (top - v(xdut.vcn)[0]) * 1000
+let vcn_margin_high_mv = (top - v(xdut.vcn)[last]) * 1000
 echo "vcp_margin_low_mv = $&vcp_margin_low_mv"
 echo "vcp_margin_high_mv = $&vcp_margin_high_mv"
 echo "vcn_margin_low_mv = $&vcn_margin_low_mv"
@@ -233,8 +233,8 @@ let cm_move_mv = (vecmax(cm_range) - vecmin(cm_range)) * 1000
 echo "cm_move_mv = $&cm_move_mv"
 
 * servo margins over the control range
-let vcp_range = v(xdut.xopen.vcp)[$&range_start,$&range_end]
-let vcn_range = v(xdut.xopen.vcn)[$&range_start,$&range_end]
+let vcp_range = v(xdut.vcp)[$&range_start,$&range_end]
+let vcn_range = v(xdut.vcn)[$&range_start,$&range_end]
 let vcp_margin_mv = min(vecmin(vcp_range), top - vecmax(vcp_range)) * 1000
 let vcn_margin_mv = (top - vecmax(vcn_range)) * 1000
 echo "vcp_margin_mv = $&vcp_margin_mv"
