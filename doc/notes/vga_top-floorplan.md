@@ -44,3 +44,18 @@ Each load is put on the driving side of its net (the generator's vcn and vcp, th
 ## Block-internal nodes
 
 Each high-impedance node inside the schematic blocks gets the Metal2 load of its estimated run, 2 to 10 fF. In vga_ctrl these are the regulator's output gpass and the pass device's source xt, the converter's d2, aa, g1, g3 and outc, the cascode bias vcas, the replica's outr, s3 and its vcn and vcp gate lines, the first-stage outputs oa and o1 and the nulling resistors' nodes. In vga_dcoc they are the folding nodes, both common-mode gate lines, vcasp, vref, the mirror gate line and the input pair's tail, and in vga_bias the mirror gate lines pgate and ngate, the cascode line, the eight-fold side's drain and the detector nodes idle and run. The comments beside each CW element in the cells give its run.
+
+## Effect of the wire loads
+
+The loads are capacitance only, so the DC state does not move (headroom bench at tt, every figure the same with and without them, commit 6ae9962 against d3926c2). The largest effect is on the outputs, where 10 fF a side joins the 200 fF sampler.
+
+| Figure | Without | With |
+|---|---|---|
+| ac bw_mhz at ss_cold | 329.78 | 327.84 |
+| ac fl_mhz at ss_cold | 0.1958 | 0.1902 |
+| ac peaking_db at ss_cold | 0.087 | 0.085 |
+| stability pm_deg at tt | 53.69 | 53.62 |
+| largest change of a loop's margin at tt | | 0.76 degrees (converter, vctrl 0.9 V) |
+| supply_step time_us at tt, 50 ns windows | 0.55 | 0.55 |
+
+The ac figures come from the ac bench at ss_cold (commit d3926c2 without, 4049306 with), the stability figures from the stability bench at tt on 4049306 with and without the loads, and the supply_step figures from the first version of that bench at tt, which stepped its windows by half a period. All are on the extracted core with the other blocks from their schematics. The margins and settling times with the loads at every corner are in doc/notes/stability-every-loop.md and doc/notes/supply-step.md.
