@@ -35,9 +35,12 @@ def main():
         record = read_table(folder / f"supply_step_{name}.dat")
         gain_old_db = small_signal_gain(folder / f"supply_step_{name}_old.dat")
         gain_new_db = small_signal_gain(folder / f"supply_step_{name}_new.dat")
-        result = supply_step_settling(record["time"], record["vin_diff"], record["vout_diff"],
-                                      record["supply"], TONE_HZ, STEP_AT_S, step_v,
-                                      gain_old_db, gain_new_db)
+        try:
+            result = supply_step_settling(record["time"], record["vin_diff"], record["vout_diff"],
+                                          record["supply"], TONE_HZ, STEP_AT_S, step_v,
+                                          gain_old_db, gain_new_db)
+        except ValueError as error:
+            raise SystemExit(f"supply_step: vctrl {vctrl} V not timed: {error}") from None
         print(f"supply_step: vctrl {vctrl} V, {gain_old_db:.2f} dB at {supply_v:.2f} V, "
               f"{gain_new_db:.2f} dB at {supply_v + step_v:.2f} V, peak {result['peak_db']:+.2f} dB, "
               f"{result['before_db']:+.3f} dB against the small-signal gain before the step")

@@ -142,3 +142,13 @@ def test_post_fails_without_a_level(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "time_us" not in result.stdout
+
+
+def test_post_fails_when_the_gain_is_never_back(tmp_path):
+    print("running the post script on a gain that stays 0.8 dB off")
+    write_level(tmp_path, "low", TAU, gain_new_db=GAIN_NEW_DB - 0.8)
+    write_level(tmp_path, "high", TAU)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "never back" in result.stderr
+    assert "time_us" not in result.stdout
