@@ -31,7 +31,6 @@ XDUT inp inn outp outn vctrl vdd fast bias_ok vdd 0 vga_top
 Cop outp 0 200f
 Con outn 0 200f
 
-
 .control
 set wr_singlescale
 set wr_vecnames

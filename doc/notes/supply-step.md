@@ -13,7 +13,7 @@ The supply_step bench (benches/supply_step.sp, benches/supply_step_post.py, pyth
 | reference | ac analysis at 10 MHz at the new supply, in the same deck |
 | time_LEVEL_us | start of the earliest window from which every window stays within 0.5 dB of the reference, less 0.3 us |
 
-The tone sets the time resolution. One period must be short against the 0.5 us limit and against the 1 MHz ring, and it must hold enough steps for the fit, so 10 MHz with 40 points a period gives 1120 steps a level. The measurement fails, rather than printing a figure, when the gain is still more than 0.5 dB off at the end of the record, when it has been back for less than 0.5 us at the end, when the supply does not move by the expected step, or when the gain before the step differs from the ac gain at the old supply by more than 0.1 dB. That last check holds to 0.04 dB at every corner, which shows that 40 points a period leave no bias against the small-signal reference. The bench prints time_low_us, time_high_us, peak_low_db and peak_high_db (the largest deviation from the reference, in one window), and time_us as the worse of the two levels.
+The tone sets the time resolution. One period must be short against the 0.5 us limit and against the 1 MHz ring, and it must hold enough steps for the fit, so 10 MHz with 40 points a period gives 1120 steps a level. The measurement fails, rather than printing a figure, when the gain is still more than 0.5 dB off at the end of the record, when it has been back for less than 0.5 us at the end, when the supply does not move by the expected step, or when the gain before the step differs from the ac gain at the old supply by more than 0.1 dB. That last check holds to 0.05 dB at every corner and level, which shows that 40 points a period leave no bias against the small-signal reference. The bench prints time_low_us, time_high_us, peak_low_db and peak_high_db (the largest deviation from the reference, in one window), and time_us as the worse of the two levels.
 
 ## Figures
 
