@@ -39,13 +39,15 @@ plots:
 flow:
 	bash scripts/flow.sh
 
-# node sets of the enabled analog top, from its operating points at the two cold corners
+# node sets of the enabled analog top and of its open copy in the stability bench, from its
+# operating points at the two cold corners
 nodesets: seq layout
 	@for corner in ss_cold ff_cold; do \
 	  signoff sim benches/nodesets.toml op_levels --corner $$corner --out build/nodesets/$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/nodesets.py build/nodesets/ss_cold/spec/op_levels/ss_cold/op_levels.txt \
-	  build/nodesets/ff_cold/spec/op_levels/ff_cold/op_levels.txt benches/nodesets.inc
+	  build/nodesets/ff_cold/spec/op_levels/ff_cold/op_levels.txt benches/nodesets.inc \
+	  benches/nodesets_open.inc
 
 # gm/ID and delay tables of the kit
 gmid:

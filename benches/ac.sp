@@ -19,6 +19,7 @@ Vsn sn 0 0.65 ac -0.5
 Rsp sp inp 50
 Rsn sn inn 50
 XDUT inp inn outp outn vctrl en fast bias_ok vdd 0 vga_top
+.include $ROOT/benches/nodesets.inc
 Cop outp 0 200f
 Con outn 0 200f
 

@@ -28,6 +28,7 @@ Vacn sn0 sn dc 0 ac -0.5
 Rsp sp inp 50
 Rsn sn inn 50
 XDUT inp inn outp outn vctrl en fast bias_ok vdd 0 vga_top
+.include $ROOT/benches/nodesets.inc
 Cop outp 0 200f
 Con outn 0 200f
 

@@ -26,6 +26,7 @@ Con outn 0 200f
 * analog top with a probe in each loop
 XTOP inp inn outp outn vctrl en fast bias_ok servo servo_rcv vcn vcn_rcv regulator regulator_rcv
 + converter converter_rcv trim trim_rcv cm cm_rcv fbp fbp_rcv fbn fbn_rcv vdd 0 vga_top_open
+.include $ROOT/benches/nodesets_open.inc
 
 * vcp servo probe
 Vpservo servo servo_rcv DC 0 AC 0

@@ -67,3 +67,22 @@ def supply_fit(low, high, prefix, extra=(), max_slope=2.0):
 def nodeset_lines(fits):
     """Return .nodeset lines that evaluate each fit at the deck's vdd parameter."""
     return [f".nodeset v({node}) = {{{offset:.5g} + {slope:.5g}*vdd}}" for node, offset, slope in fits]
+
+
+def retarget(fits, prefix, new_prefix, nets):
+    """Return fits renamed for another instance of the same circuit.
+
+    Nodes under prefix move under new_prefix. A node named in nets is given each of
+    the names it maps to (a tied loop net becomes its driver and its receiver), and
+    every other node keeps its name.
+    """
+    prefix, new_prefix = prefix.lower(), new_prefix.lower()
+    result = []
+    for node, offset, slope in fits:
+        if node in nets:
+            result.extend((name, offset, slope) for name in nets[node])
+        elif node.startswith(prefix):
+            result.append((new_prefix + node[len(prefix):], offset, slope))
+        else:
+            result.append((node, offset, slope))
+    return result
