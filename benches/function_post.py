@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from vga_measure.dataio import read_table  # noqa: E402
 from vga_measure.sine import fit_sine  # noqa: E402
 
-TONE_HZ = 50e6
+TONE_HZ = 25e6
 ENABLE_S = 100.1e-9
 WINDOW_S = (2.3e-6, 2.5e-6)
 

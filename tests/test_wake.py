@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from vga_measure.wake import wake_time
+from vga_measure.wake import ready_after_wake, ready_rise, wake_time
 
 FREQ = 50e6
 T_ENABLE = 100e-9
@@ -107,3 +107,79 @@ def test_record_shorter_than_drift_span_raises():
     t, vin, vout = record([(0, GAIN, 0.0)], stop=0.5e-6)
     with pytest.raises(ValueError, match="drift span"):
         wake_time(t, vin, vout, FREQ, T_ENABLE)
+
+
+READY_FREQ = 12.5e6
+VDD = 1.08
+
+
+def ready_record(wake_after_enable, ready_after_enable, stop=4.0e-6, step=1e-9):
+    """Build a 12.5 MHz record that settles and a ready edge, each at its time after enable."""
+    t = np.arange(0, stop + step / 2, step)
+    vin = 0.005 * np.sin(2 * np.pi * READY_FREQ * t) + 0.01
+    gain = np.where(t >= T_ENABLE + wake_after_enable, GAIN, GAIN / 2)
+    vout = gain * 0.005 * np.sin(2 * np.pi * READY_FREQ * t + 0.5)
+    edge = T_ENABLE + ready_after_enable
+    ready = VDD * np.clip((t - edge) / 100e-12 + 0.5, 0, 1)
+    supply = np.full_like(t, VDD)
+    return t, vin, vout, ready, supply
+
+
+def test_ready_rise_is_interpolated_at_half_supply():
+    t = np.linspace(0, 1e-6, 101)
+    ready = np.clip((t - 0.4e-6) / 0.2e-6, 0, 1) * VDD
+    assert ready_rise(t, ready, np.full_like(t, VDD), 0.1e-6) == pytest.approx(0.5e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("wake, ready, margin", [(1.6e-6, 1.84e-6, 0.24e-6),
+                                                  (1.92e-6, 1.84e-6, -0.08e-6)])
+def test_ready_after_wake_in_both_orders(wake, ready, margin):
+    print(f"wake: settled {wake * 1e6:g} us and ready {ready * 1e6:g} us after enable")
+    t, vin, vout, ready_level, supply = ready_record(wake, ready)
+    result = ready_after_wake(t, vin, vout, ready_level, supply, READY_FREQ, T_ENABLE)
+    assert result["wake_s"] == pytest.approx(wake, abs=1e-9)
+    assert result["ready_s"] == pytest.approx(ready, abs=1e-11)
+    assert result["ready_after_wake_s"] == pytest.approx(margin, abs=2e-9)
+
+
+def test_slow_wake_before_ready_is_negative():
+    print("wake: settled at 1.9 us, ready at 1.83 us at ss_cold")
+    t, vin, vout, ready_level, supply = ready_record(1.9e-6, 1.83e-6)
+    result = ready_after_wake(t, vin, vout, ready_level, supply, READY_FREQ, T_ENABLE)
+    # The window from 1.88 us holds a quarter period of the old gain and passes
+    assert result["wake_s"] == pytest.approx(1.88e-6, abs=1e-9)
+    assert result["ready_after_wake_s"] == pytest.approx(-0.05e-6, abs=2e-9)
+
+
+def test_ready_falling_or_missing_raises():
+    t, vin, vout, ready_level, supply = ready_record(1.6e-6, 1.83e-6)
+    with pytest.raises(ValueError, match="already high"):
+        ready_rise(t, VDD - ready_level, supply, T_ENABLE)
+    with pytest.raises(ValueError, match="never rises"):
+        ready_rise(t, ready_level * 0, supply, T_ENABLE)
+    with pytest.raises(ValueError, match="already high"):
+        ready_rise(t, ready_level, supply, 3e-6)
+    with pytest.raises(ValueError):
+        ready_rise(t, None, supply, T_ENABLE)
+    with pytest.raises(ValueError):
+        ready_rise(t, ready_level[:-1], supply, T_ENABLE)
+    with pytest.raises(ValueError):
+        ready_rise(t, np.where(t > 1e-6, np.nan, ready_level), supply, T_ENABLE)
+    with pytest.raises(ValueError, match="outside"):
+        ready_rise(t, ready_level, supply, 5e-6)
+
+
+def test_ready_glitch_or_late_fall_raises():
+    t, vin, vout, ready_level, supply = ready_record(1.6e-6, 1.83e-6)
+    glitch = np.where((t > 1.0e-6) & (t < 1.01e-6), VDD, ready_level)
+    with pytest.raises(ValueError, match="changes 3 times"):
+        ready_rise(t, glitch, supply, T_ENABLE)
+    late_fall = np.where(t > 3.9e-6, 0.0, ready_level)
+    with pytest.raises(ValueError, match="falls again"):
+        ready_rise(t, late_fall, supply, T_ENABLE)
+
+
+def test_moving_supply_raises():
+    t, vin, vout, ready_level, supply = ready_record(1.6e-6, 1.83e-6)
+    with pytest.raises(ValueError, match="supply moves"):
+        ready_rise(t, ready_level, supply * (1 + 0.01 * (t > 2e-6)), T_ENABLE)

@@ -88,3 +88,54 @@ def wake_time(t, vin_diff, vout_diff, freq, t_enable, gain_tol_db=0.5, offset_to
         "drift_db": drift_db,
         "windows": windows,
     }
+
+
+def ready_rise(t, ready, supply, t_from):
+    """Return the time at which ready rises through half the supply after t_from.
+
+    ready must sit below half the supply at t_from, cross it upward exactly
+    once after t_from and stay above it to the end of the record, and the
+    supply must be steady over the record. The crossing is interpolated
+    between samples.
+    """
+    t, ready = check_record(t, ready, "ready")
+    _, supply = check_record(t, supply, "supply")
+    t_from = number("t_from", t_from)
+    level = float(np.mean(supply))
+    if level <= 0:
+        raise ValueError("the supply is not positive")
+    if np.ptp(supply) > 1e-3 * level:
+        raise ValueError("the supply moves during the record")
+    if not t[0] <= t_from < t[-1]:
+        raise ValueError("t_from lies outside the record")
+
+    # Find the crossings after t_from
+    after = t >= t_from
+    times = t[after]
+    high = ready[after] > level / 2
+    if high[0]:
+        raise ValueError(f"ready is already high at {t_from:g} s")
+    if not high[-1]:
+        raise ValueError("ready never rises, or falls again before the end of the record")
+    changes = np.flatnonzero(np.diff(high.astype(int)))
+    if changes.size != 1:
+        raise ValueError(f"ready changes {changes.size} times after {t_from:g} s, once expected")
+
+    # Interpolate the rising edge
+    k = changes[0]
+    below, above = ready[after][k], ready[after][k + 1]
+    fraction = (level / 2 - below) / (above - below)
+    return float(times[k] + fraction * (times[k + 1] - times[k]))
+
+
+def ready_after_wake(t, vin_diff, vout_diff, ready, supply, freq, t_enable, **tolerances):
+    """Return the wake_time result with ready_s and ready_after_wake_s added.
+
+    ready_s runs from t_enable to ready's rise, and ready_after_wake_s from
+    the wake time to ready's rise, negative when ready rises first.
+    """
+    result = wake_time(t, vin_diff, vout_diff, freq, t_enable, **tolerances)
+    ready_s = ready_rise(t, ready, supply, t_enable) - float(t_enable)
+    result["ready_s"] = ready_s
+    result["ready_after_wake_s"] = ready_s - result["wake_s"]
+    return result
