@@ -18,3 +18,37 @@ The old times of control_step, function and p1db are from the 36f86b2 run, with 
 The gain bench's operating points at ff_cold go through dynamic and true gmin stepping before source stepping succeeds, 18 s a point. Going straight to source stepping cut that run from 754 to 228 s with the same figures, but at tt it doubled the run and moved the gain at vctrl 0.9 V by 0.03 dB, so the bench keeps ngspice's default order.
 
 With these steps the whole `.ci/run` of 6376b24 on a clean clone took 56 minutes (spec stage 2617 s, with other simulations running beside it). The planted fault on S1's servo then took 700 s, because its span row reran the gain sweep at all five corners, ff_cold alone for about 1000 s. It is now caught by the tail headroom row, one headroom run at ss_cold. The whole `.ci/run` of 4e2bc49, which adds the model, im3, law, flow and sequencer-around-the-model benches and two more planted faults, took 3177 s (spec stage 2797 s, faults 328 s) on 8 cores. That is still over the 30 minutes aimed at, and on a machine of 2 cores it would not finish within CI's 120 minutes.
+
+## Clock, tones and steps of the whole-macro benches
+
+Most of the wake record's steps went to the clock, not to the tone. A pulse clock with 100 ps edges puts four breakpoints into every 20 ns period, and after each breakpoint ngspice cuts the step to a tenth of the edge and grows it again, so the wake record at ss_cold held 8,493 points, 3,185 of them shorter than 100 ps. The wake, restart and function decks now take the clock from a smooth source, a tanh of a 50 MHz sine with edges of about 1.5 ns through 50 ohm, which sets no breakpoints. clk drives only the sequencer's input bridge, whose single threshold at vdd/2 gives the sequencer the same 50 MHz edges. With it ngspice warns once, at the first step (1 ps), that the sequencer's first output was scheduled 2 fs late. The sequence does not move: ready rises 2.0651 us after enable in the function record at ss_hot with either clock.
+
+With the clock out of the way, the truncation error on the tone holds the step near a twentieth of its period (a trial of the new wake deck with a 25 MHz tone, not kept, took steps near 1.9 ns at ss_cold, 2,523 points and 126 s). The tone is therefore chosen for the resolution that each figure needs, and the step follows from it.
+
+| Bench | Tone | Largest step | Resolution | Why |
+|---|---|---|---|---|
+| wake, restart | 12.5 MHz | 4 ns | 40 ns | the wake time is read from one-period windows stepping by half a period; 40 ns is 2% of the 2 us limit and a tenth of the smallest margin of ready. 4 ns keeps two points or more in every half period of the clock, which the sequencer's input bridge must see |
+| function | 25 MHz | 2 ns | not timed | the figure is an absolute gain, so the tone must lie in the band: more than a decade above the released offset loop's corner (2 MHz at most) and a decade below the upper corner, where each takes less than 0.03 dB. 12.5 MHz would lose up to 0.11 dB to the high-pass. 20 points a period keep the absolute gain |
+| control_step | 25 MHz | 2 ns | 20 ns | unchanged, see below |
+
+The record lengths stay. The wake record ends at 4 us because at ss_cold and vctrl 0.1 V the gain rings until about 3.5 us, and the restart record runs as long after its second enable. Every segment of control_step lasts 2 us because the gain at maximum control still moves by 0.076 and 0.096 dB over a segment's last 0.25 us at ss_hot, against the 0.1 dB allowed.
+
+control_step has no clock, and all of its 6,240 points sat at the 2 ns limit. A trial with a 4 ns limit, not kept, took 3,924 points but the same 155 s, because each longer step needed more Newton iterations, and it gave the same six settling times. A lower tone would coarsen the 20 ns resolution while the row's margin is 30 ns (1.32 us against 1.35 us), so the bench is unchanged.
+
+Each bench was run at its worst corner before and after, with `signoff sim signoff/vga.toml BENCH --corner CORNER` (wake with `--at vctrl=0.1 --samples 0`), extracted core and schematic generator, offset loop and bias. "Before" is commit d3926c2 and "after" commit 1246621, which also adds the wake decks' 10 mV input offset (doc/notes/wake-offset-and-ready.md). CPU is the user time of the whole `signoff sim` run on this machine of 8 cores, with up to seven other simulations beside it, so it reads about half of what the same record took in a full CI run (460 s for a wake record there).
+
+| Bench | Corner | Before | After | Figure before | Figure after |
+|---|---|---|---|---|---|
+| wake | ss_cold, vctrl 0.1 V | 50 MHz, 1 ns, 8,493 points, 230 s | 12.5 MHz, 4 ns, 1,685 points, 94 s | 1.61 us | 1.60 us |
+| wake, other sign | ss_cold, vctrl 0.1 V | | 12.5 MHz, 4 ns, 88 s | | 1.60 us |
+| restart | ss_cold, vctrl 0.5 V | | 12.5 MHz, 4 ns, 126 s | 1.06 us (datasheet, 4e2bc49) | 1.04 us |
+| function | ss_hot | 50 MHz, 1 ns, 6,129 points, 207 s | 25 MHz, 2 ns, 99 s | 16.299 dB | 16.297 dB |
+| control_step | ss_hot | 25 MHz, 2 ns, 6,240 points, 158 s | unchanged | 1.32 us | 1.32 us |
+
+The other wake records at vctrl 0.1 V took 72 to 87 s each, and the ten records at vctrl 0.5 and 0.9 V at the five corners 908 s together, 91 s each.
+
+The wake time at ss_cold moved by 10 ns, less than the new resolution. The final gain there reads -7.307 dB at 12.5 MHz, -7.288 dB at 25 MHz and -7.211 dB at 50 MHz. At the low-gain end the response rises towards its peak above the band, and the two steps of the tone change the gain by 0.019 and 0.077 dB, a ratio of 4, as a rise with the square of frequency gives. Both of the lower tones had about 20 points a period, so this is not an error of the integration. The wake criterion compares every window with the last, so the shift does not enter the wake time.
+
+One figure moved by more than its resolution. At ff_hot and vctrl 0.9 V the wake time reads 1.00 us against 0.91 us before (`--at vctrl=0.9`, same commits). In both records the gain stays within 0.05 dB of the -0.5 dB bound for about 0.1 us (0.84 to 1.0 us after enable at 50 MHz, 0.92 to 1.0 us at 12.5 MHz), so small changes move the crossing. The lower tone adds one of them. While fast is high, the offset loop's corner near 8 MHz takes 0.4 to 0.6 dB more from 12.5 MHz than from 50 MHz, and the difference fades within 0.15 us of fast falling, about 0.81 us after enable (ready at 1.97 us less 58 cycles). From 0.96 us on, the two records agree within 0.03 dB. The fast-mode high-pass can only lengthen a wake time read at 12.5 MHz, and ready still rises 0.97 us after the wake time there. Note also that a wake time read from one-period windows can fall short of the settling by up to half a period, now 40 ns against 10 ns before.
+
+The 35 wake records, the restart record and the new record of the other sign come to about 37 times 90 s on this machine, where a wake record took 230 s (ss_cold, vctrl 0.1 V) to 344 s (ff_hot, vctrl 0.9 V) before.
