@@ -41,13 +41,15 @@ Each bench was run at its worst corner before and after, with `signoff sim signo
 |---|---|---|---|---|---|
 | wake | ss_cold, vctrl 0.1 V | 50 MHz, 1 ns, 8,493 points, 230 s | 12.5 MHz, 4 ns, 1,685 points, 94 s | 1.61 us | 1.60 us |
 | wake, other sign | ss_cold, vctrl 0.1 V | | 12.5 MHz, 4 ns, 88 s | | 1.60 us |
-| restart | ss_cold, vctrl 0.5 V | | 12.5 MHz, 4 ns, 126 s | 1.06 us (datasheet, 4e2bc49) | 1.04 us |
+| restart | ss_cold, vctrl 0.5 V | 50 MHz, 1 ns, 276 s | 12.5 MHz, 4 ns, 126 s | 1.06 us | 1.04 us |
 | function | ss_hot | 50 MHz, 1 ns, 6,129 points, 207 s | 25 MHz, 2 ns, 99 s | 16.299 dB | 16.297 dB |
 | control_step | ss_hot | 25 MHz, 2 ns, 6,240 points, 158 s | unchanged | 1.32 us | 1.32 us |
 
 The other wake records at vctrl 0.1 V took 72 to 87 s each, and the ten records at vctrl 0.5 and 0.9 V at the five corners 908 s together, 91 s each.
 
-The wake time at ss_cold moved by 10 ns, less than the new resolution. The final gain there reads -7.307 dB at 12.5 MHz, -7.288 dB at 25 MHz and -7.211 dB at 50 MHz. At the low-gain end the response rises towards its peak above the band, and the two steps of the tone change the gain by 0.019 and 0.077 dB, a ratio of 4, as a rise with the square of frequency gives. Both of the lower tones had about 20 points a period, so this is not an error of the integration. The wake criterion compares every window with the last, so the shift does not enter the wake time.
+The wake time at ss_cold moved by 10 ns, less than the new resolution. The final gain there reads -7.307 dB at 12.5 MHz, -7.288 dB in the 25 MHz trial and -7.211 dB at 50 MHz before. The two lower tones, both with the input offset and about 20 points a period, differ by 0.019 dB. The 50 MHz record had no input offset, so its 0.077 dB holds both the tone and the offset, and at the low-gain end the response rises towards its peak above the band. The wake criterion compares every window with the last one of its own record, so neither enters the wake time.
+
+The function record was run at every corner after the change (commit 1246621, 96 s a record): 17.971 dB at tt, 16.497 dB at ss_cold, 16.297 dB at ss_hot, 19.363 dB at ff_cold and 17.446 dB at ff_hot. At ff_hot the last window of the wake record before the change, at vctrl 0.9 V with a 50 MHz tone and no input offset, read 17.434 dB, within 0.012 dB of the function figure at 25 MHz.
 
 One figure moved by more than its resolution. At ff_hot and vctrl 0.9 V the wake time reads 1.00 us against 0.91 us before (`--at vctrl=0.9`, same commits). In both records the gain stays within 0.05 dB of the -0.5 dB bound for about 0.1 us (0.84 to 1.0 us after enable at 50 MHz, 0.92 to 1.0 us at 12.5 MHz), so small changes move the crossing. The lower tone adds one of them. While fast is high, the offset loop's corner near 8 MHz takes 0.4 to 0.6 dB more from 12.5 MHz than from 50 MHz, and the difference fades within 0.15 us of fast falling, about 0.81 us after enable (ready at 1.97 us less 58 cycles). From 0.96 us on, the two records agree within 0.03 dB. The fast-mode high-pass can only lengthen a wake time read at 12.5 MHz, and ready still rises 0.97 us after the wake time there. Note also that a wake time read from one-period windows can fall short of the settling by up to half a period, now 40 ns against 10 ns before.
 

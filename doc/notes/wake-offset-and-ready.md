@@ -52,6 +52,8 @@ The runs are `signoff sim signoff/vga.toml wake --corner CORNER --at vctrl=LEVEL
 | ff_hot | 0.9 V | 1.00 us | | 1.968 us | 0.968 us |
 | restart, ss_cold | 0.5 V | 1.04 us | | 2.088 us | 1.048 us |
 
+Under the fixed-seed mismatch run at tt (`--corner tt --at vctrl=0.1,0.9 --samples 10`, same commit, 88 s a record) the wake takes 1.04 to 1.20 us at vctrl 0.1 V and 0.80 to 1.32 us at 0.9 V, the longest in sample 1 at 0.9 V, where ready follows 0.687 us later, the smallest margin of the twenty samples. The final output offset lies between -0.99 and 5.82 mV.
+
 The restart figures count from the second enable edge. ready rises 1.97 to 2.09 us after enable, not at the 1.8 us of the count alone, because the count starts only when the bias start-up detector is high. The smallest margin is 0.487 us, at ss_cold and vctrl 0.1 V.
 
 The bench's tone, clock and steps, and their CPU cost (about 90 s a wake record, 126 s a restart record), are in doc/notes/ci-duration.md.
