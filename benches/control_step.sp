@@ -29,6 +29,7 @@ Rsn sn inn 50
 
 * analog top with the sampler load
 XDUT inp inn outp outn vctrl en fast bias_ok vdd 0 vga_top
+.include $ROOT/benches/nodesets.inc
 Cop outp 0 200f
 Con outn 0 200f
 

@@ -35,7 +35,9 @@ Con2 outn2 0 200f
 set wr_singlescale
 set wr_vecnames
 save x1.xopen.nbias x1.xopen.pbias x2.xopen.nbias x2.xopen.pbias ok1 ok2 vdd2
-tran 1n 3u 0 1n
+* The record runs 1.4 us past the ramp's end, longer than the 1 us limit, and steps of 2 ns
+* resolve the 5% band well inside it.
+tran 2n 2u 0 2n
 let nbias_edge = v(x1.xopen.nbias)
 let nbias_ramp = v(x2.xopen.nbias)
 let pbias_edge = v(x1.xopen.pbias)

@@ -18,17 +18,10 @@ HEADER = """\
 * converges from them at the hot corners too, and not the other way round.
 """
 
-# loop nets that vga_top ties, and their driver and receiver nets in the stability bench
-STABILITY_NETS = {
-    "vcp": ("servo", "servo_rcv"),
-    "vcn": ("vcn", "vcn_rcv"),
-    "gpass": ("regulator", "regulator_rcv"),
-    "d2": ("converter", "converter_rcv"),
-    "trim": ("trim", "trim_rcv"),
-    "cmfb": ("cm", "cm_rcv"),
-    "fbp": ("fbp", "fbp_rcv"),
-    "fbn": ("fbn", "fbn_rcv"),
-}
+# loop nets that vga_top ties
+# The stability bench opens them with a probe source between driver and receiver, and node sets
+# on either side of a probe kept Newton's method from converging at ff_cold, so those nets get none.
+TIED_NETS = ("vcp", "vcn", "gpass", "d2", "trim", "cmfb", "fbp", "fbn")
 
 
 def main():
@@ -47,8 +40,8 @@ def main():
                                  + "\n".join(lines) + "\n")
     print(f"nodesets: wrote {len(lines)} node sets to {args.output}")
 
-    # Rename them for the open top, whose tied loop nets are the bench's probe nets
-    nets = {f"xdut.{net}": names for net, names in STABILITY_NETS.items()}
+    # Rename them for the open top, leaving out the tied loop nets
+    nets = {f"xdut.{net}": () for net in TIED_NETS}
     missing = sorted(set(nets) - {node for node, _, _ in fits})
     if missing:
         raise SystemExit(f"nodesets: no operating point for {', '.join(missing)}")

@@ -2,7 +2,7 @@
 
 import pytest
 
-from vga_measure.nodeset import nodeset_lines, read_solution, supply_fit
+from vga_measure.nodeset import nodeset_lines, read_solution, retarget, supply_fit
 
 
 def write(path, nodes):
@@ -64,3 +64,11 @@ def test_missing_garbled_or_one_sided_input_fails(tmp_path):
         supply_fit(low, high, "xdut.")
     with pytest.raises(ValueError):
         supply_fit(low, low | {"vdd": 1.32}, "xdut.", extra=("outp",))
+
+
+def test_retarget_moves_the_prefix_and_maps_tied_nets():
+    fits = [("xdut.xopen.nbias", 0.6, -0.3), ("xdut.vcp", -0.6, 1.0), ("outp", -0.7, 1.2)]
+    moved = retarget(fits, "xdut.xopen.", "xtop.", {"xdut.vcp": ()})
+    assert moved == [("xtop.nbias", 0.6, -0.3), ("outp", -0.7, 1.2)]
+    split = retarget(fits, "xdut.xopen.", "xtop.", {"xdut.vcp": ("servo", "servo_rcv")})
+    assert [node for node, _, _ in split] == ["xtop.nbias", "servo", "servo_rcv", "outp"]
