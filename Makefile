@@ -99,6 +99,36 @@ im3-transistors: seq model layout
 	signoff sim signoff/vga.toml im3 --corner tt --out build/im3
 	SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt $(PYTHON) benches/im3.py --transistors build/im3/spec/im3/tt
 
+# decks behind the recorded notes, outside CI
+# Each runs a bench of benches/records.toml on the drawn core's extraction and prints its
+# figures. The capacitor sweep substitutes the neutralisation and degeneration squares in a copy
+# of the extracted core for each pair of sizes, two pairs at a time.
+SWEEP_NEUTRALISATION ?= 4 4.5 5 5.5
+SWEEP_DEGENERATION ?= 16 20 24 26 28
+SWEEP_CORNERS ?= ss_cold,ss_hot,ff_cold,ff_hot
+.PHONY: capacitor-sweep pd-blocks p1db-fft s1-servo
+
+capacitor-sweep:
+	$(PYTHON) scripts/capacitor_sweep.py --neutralisation $(SWEEP_NEUTRALISATION) \
+	  --degeneration $(SWEEP_DEGENERATION) --corners $(SWEEP_CORNERS) \
+	  --out build/capacitors
+
+pd-blocks: layout
+	signoff sim benches/records.toml pd_blocks --corner ff_hot --samples 0 --out build/records/pd_blocks
+
+p1db-fft: layout
+	signoff sim benches/records.toml p1db_fft --corner tt --samples 0 --out build/records/p1db_fft
+
+# Every corner runs even when one misses, and the target then fails.
+s1-servo: layout
+	@mkdir -p build/records; status=0; \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  echo "s1-servo: $$corner"; \
+	  signoff sim benches/records.toml s1_servo --corner $$corner --samples 0 \
+	    --out build/records/s1_servo-$$corner > build/records/s1_servo-$$corner.log 2>&1 || status=1; \
+	  grep "^s1_servo $$corner" build/records/s1_servo-$$corner.log || status=1; \
+	done; exit $$status
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
