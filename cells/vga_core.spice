@@ -51,8 +51,9 @@ XM7S lsp enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 XM8S lsn enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 
 * neutralisation
-* 5.5u squares gave the widest response without peaking over 0.5 dB in a sweep of 4u to 5.5u
-* at ss_cold and ff_cold, at the bottom, middle and top of the control range
+* 5.5u squares, the largest of a sweep from 4u on the extracted core (make capacitor-sweep), raise
+* the bandwidth at maximum gain with the 26u degeneration squares from 309 to 328 MHz at ss_cold,
+* without adding to the peaking at vctrl 0.1 V
 XCNP outn inn cap_cmim w=5.5u l=5.5u
 XCNN outp inp cap_cmim w=5.5u l=5.5u
 .ends vga_cell
@@ -89,7 +90,7 @@ XRDNA cm outn vss rppd w=1u l=8.9u b=0
 XM5A vddn vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
 XM6A vddn vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
 
-* neutralisation
+* neutralisation, sized as in vga_cell
 XCNPA outn inn cap_cmim w=5.5u l=5.5u
 XCNNA outp inp cap_cmim w=5.5u l=5.5u
 
@@ -122,7 +123,7 @@ XRDNB cm outn vss rppd w=1u l=8.9u b=0
 XM5B vddn vcn outp vss sg13_lv_nmos w=48u l=0.26u ng=8
 XM6B vddn vcn outn vss sg13_lv_nmos w=48u l=0.26u ng=8
 
-* neutralisation
+* neutralisation, sized as in vga_cell
 XCNPB outn inn cap_cmim w=5.5u l=5.5u
 XCNNB outp inp cap_cmim w=5.5u l=5.5u
 

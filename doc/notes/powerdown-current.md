@@ -23,3 +23,19 @@ With the enable switches on every tail and PMOS load and in the replica half-cel
 | vga_dcoc | 0.02 uA | 0.02 uA |
 
 The core's tails and loads were already nearly off with their gates at the rails, so the core's share falls by only 0.02 uA. Its remainder is still mostly the R_L switches' leakage. The replica half-cell's two new switches take 0.16 uA off the generator.
+
+## The split as a make target
+
+`make pd-blocks` runs benches/records/pd_blocks.sp at ff_hot. The deck instantiates the four analog blocks as vga_top_open wires them, each on its own supply source, with en held low through 50 ohm, fast held high as the sequencer holds it with en low, vctrl at 0.9 V (scaled by vdd/1.2), a quiet input at 0.65 V through 50 ohm a side and 200 fF on each output. It averages each supply current over 200 to 300 ns of a transient and prints idd_bias_ua, idd_ctrl_ua, idd_dcoc_ua, idd_core_ua and their sum, idd_total_ua. It prints each block's current, not each device's. The sequencer and the macro's buffers are not in the deck.
+
+It was run once on the files of commit 97933fd, with the extracted core and the other blocks as schematics, and took 14.8 CPU seconds.
+
+| Block | Commit 97933fd, `make pd-blocks` | Commit 80408e8, pd run split by hand |
+|---|---|---|
+| vga_core | 0.84 uA | 0.84 uA |
+| vga_ctrl | 0.76 uA | 0.61 uA |
+| vga_bias | 0.09 uA | 0.09 uA |
+| vga_dcoc | 0.02 uA | 0.02 uA |
+| Sum | 1.71 uA | 1.56 uA |
+
+The generator draws 0.15 uA more than at commit 80408e8. Its replica half-cell has since been repeated on four sides (commit 1898e11), with three more R_L switches and three more load switches, which leak with en low as the core's do. The same deck with the generator of the parent of commit 1898e11 in place of the current one, and every other file of commit 97933fd, gave 0.61 uA for vga_ctrl and the same figures for the other blocks. The whole macro's figure at ff_hot rose by the same 0.15 uA, from 1.57 to 1.72 uA (the pd row in doc/datasheet.md).
