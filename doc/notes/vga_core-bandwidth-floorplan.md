@@ -11,6 +11,7 @@ The first drawn core, with 4u neutralisation and 20u degeneration squares, gave 
 The same sweep, repeated on the extracted netlist with the capacitors' sizes as parameters, moved the choice. Extraction lowers the node poles, so a given zero peaks less at the low-gain end than on the schematic, and the 5.5u neutralisation with 26u degeneration squares (1 pF) reached 327 MHz at ss_cold at maximum gain. The cost is peaking at the low-gain end: 1.4 dB at ss_cold and 1.6 dB at ff_cold at vctrl 0.1 V, near 0.8 to 1.2 GHz, against 0.5 dB in the plan. It is accepted, because the bandwidth is a limit of the specification and the peaking lies above the band. With 24u squares the peaking stays near 1 dB, but ss_cold reaches only 309 MHz.
 
 The core drawn again with these capacitors gave 328 MHz at ss_cold, 338 MHz at ss_hot, 375 MHz at tt and 406 MHz at ff_cold and ff_hot on its extraction (`signoff run signoff/vga_core.toml` on the files of commit 8385e15).
+
 ## The sweep as a make target
 
 `make capacitor-sweep` keeps this sweep. It draws and extracts the core once in a copy of the project's files, then for each pair of sizes substitutes the neutralisation and degeneration squares in a copy of that extraction and runs the ac bench (benches/ac.sp, through benches/records.toml) at ss_cold, ss_hot, ff_cold and ff_hot, at vctrl 0.1, 0.5 and 0.9 V. The wiring is therefore that of the drawn 5.5u and 26u capacitors in every case. The sizes are substituted in the extraction rather than drawn, because the cell cannot hold 28u degeneration squares. The SWEEP_NEUTRALISATION, SWEEP_DEGENERATION and SWEEP_CORNERS variables narrow the grid.
