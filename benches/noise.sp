@@ -22,6 +22,9 @@ XDUT inp inn outp outn vctrl en fast bias_ok vdd 0 vga_top
 Cop outp 0 200f
 Con outn 0 200f
 
+* KLU, the configurations' solver, gives no noise figure, so this deck selects Sparse
+.option sparse
+
 .control
 noise v(outp, outn) Vsig dec 20 1e6 1e8
 setplot noise1

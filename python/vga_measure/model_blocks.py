@@ -187,6 +187,8 @@ def simulate_core(corner, generator):
         "Rsn cmi inn 50",
         "Cop outp 0 200f",
         "Con outn 0 200f",
+        "* KLU, the configurations' solver, gives no noise figure, so this deck selects Sparse",
+        ".option sparse",
         _control(lines),
     ])
     outputs = ["model_core_op.dat", "model_core_noise.dat"] + names + ["model_core_fast.dat"]
