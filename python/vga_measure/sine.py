@@ -16,6 +16,18 @@ def check_record(t, y, name="y"):
     return t, y
 
 
+def _whole_periods(t, freq, t_start, t_end):
+    """Return the period, the whole periods from t_start to t_end and their end, inside the record."""
+    period = 1.0 / freq
+    periods = int(np.floor((t_end - t_start) / period + 1e-9))
+    if periods < 1:
+        raise ValueError(f"window {t_start:g} to {t_end:g} s is shorter than one period")
+    stop = t_start + periods * period
+    if t_start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise ValueError(f"window {t_start:g} to {stop:g} s lies outside the record")
+    return period, periods, stop
+
+
 def fit_sine(t, y, freq, t_start, t_end):
     """Fit offset + a sin + b cos at freq over whole periods from t_start.
 
@@ -26,13 +38,7 @@ def fit_sine(t, y, freq, t_start, t_end):
     freq = number("freq", freq, positive=True)
     t_start = number("t_start", t_start)
     t_end = number("t_end", t_end)
-    period = 1.0 / freq
-    periods = int(np.floor((t_end - t_start) / period + 1e-9))
-    if periods < 1:
-        raise ValueError(f"window {t_start:g} to {t_end:g} s is shorter than one period")
-    stop = t_start + periods * period
-    if t_start < t[0] or stop > t[-1] * (1 + 1e-12):
-        raise ValueError(f"window {t_start:g} to {stop:g} s lies outside the record")
+    period, periods, stop = _whole_periods(t, freq, t_start, t_end)
 
     # Check the sampling
     inside = (t >= t_start) & (t <= stop)
@@ -72,13 +78,7 @@ def fit_harmonics(t, y, freq, t_start, t_end, harmonics=7):
     if int(harmonics) != harmonics or harmonics < 1:
         raise ValueError(f"harmonics must be a positive whole number, not {harmonics!r}")
     harmonics = int(harmonics)
-    period = 1.0 / freq
-    periods = int(np.floor((t_end - t_start) / period + 1e-9))
-    if periods < 1:
-        raise ValueError(f"window {t_start:g} to {t_end:g} s is shorter than one period")
-    stop = t_start + periods * period
-    if t_start < t[0] or stop > t[-1] * (1 + 1e-12):
-        raise ValueError(f"window {t_start:g} to {stop:g} s lies outside the record")
+    period, periods, stop = _whole_periods(t, freq, t_start, t_end)
 
     # Check the sampling against the highest harmonic
     inside = (t >= t_start) & (t <= stop * (1 + 1e-12))

@@ -24,12 +24,22 @@ The gain stages are a cascade of identical gate-tuned unit cells. Each cell is a
 | vga_ctrl | cells/vga_ctrl.spice | control-voltage generator: attenuator, exponential converter, replica NMOS load (vcn), replica half-cell and servo (vcp) |
 | vga_dcoc | cells/vga_dcoc.spice | offset loop: weak-inversion OTA with common-mode feedback on cap_cmim, 16 times its current in fast mode |
 | vga_bias | cells/vga_bias.spice | weak-inversion beta multiplier with start-up and a start-up detector |
-| vga_top | cells/vga_top.spice | analog top |
+| vga_top | cells/vga_top.spice | analog top: vga_top_open holds the four blocks, their wiring and the estimated wire loads, with each loop's driver and receiver on pins of their own, and vga_top ties each pair |
 | vga_macro | cells/vga_macro.spice | macro: the analog top with the sequencer in d_cosim and kit buffers on its outputs |
 | vga_seq | rtl/vga_seq.sv | wake-up sequencer |
 | vga (model) | model/vga.va | Verilog-A behavioural model of vga_top, with the same pins; the model and im3 benches fit its parameters from block simulations at each corner (doc/notes/model.md) |
 
 Every block uses only sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Devices are sized from the gm/ID tables that `make gmid` builds in ngspice from the kit (scripts/gmid.py).
+
+## Results
+
+Every row of the specification and every project row, with its worst figure over the five corners (tt 1.2 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -20 C, ff_hot 1.32 V 85 C) and the mismatch samples. "Extracted core" means the drawn core simulated from its extraction (capacitance only) with the generator, the offset loop and the bias on their schematics with estimated wire loads. Every figure comes from the run named in the last column, RUNNAME.
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+ROWS
+
+Two project rows are missed and stand in signoff/pending with their causes: peaking (1.68 dB at vctrl 0.1 V, ff_cold) and supply_step (0.69 us at vctrl 0.1 V, ss_hot). The drawn generator, offset loop and bias are not built yet and are listed there as well. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.61 dB against 16.8 dB), the extracted bandwidth at ss_cold (327.8 MHz against 340 MHz) and the control step's 0.5 us aim (1.32 us). doc/datasheet.md gives the same figures with the curves.
 
 ## Pins
 
@@ -55,12 +65,6 @@ The clock must run while en is 1. Without it fast stays 1 and the offset loop st
 | 90 clock cycles after the release (1.8 us) | ready rises |
 
 The sequencer bench (benches/sequencer.py) runs the self-checking testbench and reset test in Icarus, then the RTL in d_cosim around the behavioural model fitted at tt, and checks there that ready rises only after the model's gain and offset have settled, both after enable and after an en-low pulse (doc/notes/sequencer-model-bench.md). Run it with `signoff sim signoff/vga.toml sequencer --corner tt`.
-
-## Results
-
-doc/datasheet.md gives every row of the specification with its limit, its worst figure, the corner where it falls and whether it comes from the extracted core, the schematic, the model or the routed sequencer, each naming its run. The drawn core is simulated from its extraction (capacitance only) in every bench of signoff/vga.toml, and the other blocks from their schematics.
-
-No row is missed, and `signoff/pending` is empty. Targets beyond the limits that are missed while the limit holds are the maximum gain at ss_hot (16.6 dB against 16.8 dB), the wake-up at ss_cold and vctrl 0.1 V (1.61 us against 1.6 us), the extracted bandwidth at ss_cold (329.8 MHz against the 340 MHz that was set for the schematic with wire loads), and the control step's 0.5 us aim. Steps up to maximum gain take about 1.3 us at the slow corners while the generator's vcn and vcp loops and S1's servo settle, and the control_step row holds the 1.35 us that was reached. The response peaks by up to 1.7 dB at the low-gain end, above the band, because the degeneration zero is aimed at maximum gain on the extracted core (doc/notes/vga_core-bandwidth-floorplan.md).
 
 ## Sign-off and tests
 
