@@ -32,6 +32,10 @@ XDUT inp inn outp outn vctrl vdd fast bias_ok vdd 0 vga_top
 Cop outp 0 200f
 Con outn 0 200f
 
+* KLU, the configurations' solver, stalled this deck's transient after the supply step, so it
+* selects Sparse
+.option sparse
+
 .control
 set wr_singlescale
 set wr_vecnames
