@@ -31,6 +31,10 @@ X2 inp2 inn2 outp2 outn2 vctrl2 vdd2 fast2 ok2 vdd2 0 vga_top
 Cop2 outp2 0 200f
 Con2 outn2 0 200f
 
+* Both copies start powered down, where only leakage defines some nodes. That operating point
+* failed at ss_cold under KLU, the configurations' solver, and converges under Sparse.
+.option sparse
+
 .control
 set wr_singlescale
 set wr_vecnames
