@@ -18,6 +18,55 @@ The gain stages are a cascade of identical gate-tuned unit cells. Each cell is a
  en, clk -> [vga_seq (SystemVerilog)] ----------------+--> ready
 ```
 
+## Results
+
+Every row of the specification and every project row, with its worst figure over the five corners (tt 1.2 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -20 C, ff_hot 1.32 V 85 C) and the mismatch samples. "Extracted core" means the drawn core simulated from its extraction (capacitance only) with the generator, the offset loop and the bias on their schematics with estimated wire loads. Every figure comes from the run named in the last column, the `.ci/run` of that commit on a clean clone with an empty HOME.
+
+| Row | Limit | Worst | Corner | Source | Run |
+|---|---|---|---|---|---|
+| span | at least 18 dB | 22.726 dB | ss_hot | extracted core | ca3c50d |
+| gain_max | at least 16 dB | 16.607 dB | ss_hot | extracted core | ca3c50d |
+| gain_error | at most 1 dB | 0.3914 dB | ss_hot | extracted core | ca3c50d |
+| bandwidth | at least 300 MHz | 327.84 MHz | ss_cold | extracted core | ca3c50d |
+| p1db | at least 250 mVppd | 473.9 mVppd | ss_cold | extracted core | ca3c50d |
+| noise | at most 15 nV/rtHz | 8.8371 nV/rtHz | ss_hot | extracted core | ca3c50d |
+| low_corner | at most 2 MHz | 0.5338 MHz | ff_cold | extracted core | ca3c50d |
+| wake | at most 2 us | 1.6 us | ss_cold vctrl=0.1 | extracted core | ca3c50d |
+| wake_mismatch | at most 2 us | 1.36 us | tt vctrl=0.9 sample 3 | extracted core | ca3c50d |
+| power | at most 3.6 mW | 2.9349 mW | tt | extracted core | ca3c50d |
+| powerdown_current | reported | 1.7187 uA | ff_hot | extracted core | ca3c50d |
+| tail_headroom | at least 100 mV | 162.82 mV | ss_cold | extracted core | ca3c50d |
+| function_typical | at least 16 dB | 17.959 dB | tt | extracted core, whole macro | ca3c50d |
+| function | at least 16 dB | 16.288 dB | ss_hot | extracted core, whole macro | ca3c50d |
+| stability | at least 45 deg | 51.69 deg | ss_cold | extracted core | ca3c50d |
+| startup | at most 1 us | 0.3225 us | ss_hot | schematic bias with the analog top as its load | ca3c50d |
+| model_agreement | at most 0.5 dB | 0.2148 dB | ff_cold | model against the extracted core | ca3c50d |
+| im3 | at most -45 dBc (stretch) | -58.97 dBc | ss_cold | model | ca3c50d |
+| sequencer_bench | at most 0 | 0 | tt | Icarus, and d_cosim around the model | ca3c50d |
+| sequencer_unknown | at most 0 | 0 | tt | Icarus, and d_cosim around the model | ca3c50d |
+| sequencer_setup_slack | at least 0 ns | 11.226 ns | slow and fast Liberty corners | routed sequencer | ca3c50d |
+| sequencer_hold_slack | at least 0 ns | 0.096 ns | slow and fast Liberty corners | routed sequencer | ca3c50d |
+| sequencer_route | at most 0 | 0 | slow and fast Liberty corners | routed sequencer | ca3c50d |
+| span_mismatch | at least 18 dB | 21.945 dB | tt sample 4 | extracted core | ca3c50d |
+| gain_error_mismatch | at most 1 dB | 0.6732 dB | tt sample 1 | extracted core | ca3c50d |
+| gain_max_mismatch | at least 16 dB | 17.661 dB | tt sample 9 | extracted core | ca3c50d |
+| control_step | at most 1.35 us | 1.32 us | ss_hot | extracted core | ca3c50d |
+| supply_step | at most 0.5 us | 0.69 us (missed, pending) | ss_hot | extracted core | ca3c50d |
+| wake_restart | at most 2 us | 1.08 us | ss_cold vctrl=0.5 | extracted core | ca3c50d |
+| wake_offset_negative | at most 2 us | 1.6 us | ss_cold offset_mv=-10 vctrl=0.1 | extracted core | ca3c50d |
+| ready_after_wake | at least 0 us | 0.4874 us | ss_cold vctrl=0.9 | extracted core | ca3c50d |
+| ready_after_wake_mismatch | at least 0 us | 0.6462 us | tt vctrl=0.9 sample 3 | extracted core | ca3c50d |
+| ready_after_restart | at least 0 us | 1.008 us | ss_cold vctrl=0.5 | extracted core | ca3c50d |
+| current_balance | at least 10 % | 25.437 % | ss_cold | extracted core | ca3c50d |
+| law_span | at least 6 dB | 7.4764 dB | ss_hot | schematic, one unit cell on the generator | ca3c50d |
+| law_error | at most 0.33 dB | 0.0966 dB | ff_hot | schematic, one unit cell on the generator | ca3c50d |
+| peaking | at most 0.5 dB | 1.678 dB (missed, pending) | ff_cold | extracted core | ca3c50d |
+| core_bandwidth | at least 300 MHz | 327.84 MHz | ss_cold | extracted core alone (signoff/vga_core.toml) | ca3c50d |
+
+Two project rows are missed and stand in signoff/pending with their causes: peaking (1.68 dB at vctrl 0.1 V, ff_cold) and supply_step (0.69 us at vctrl 0.1 V, ss_hot). The drawn generator, offset loop and bias are not built yet and are listed there as well. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.61 dB against 16.8 dB), the extracted bandwidth at ss_cold (327.8 MHz against 340 MHz) and the control step's 0.5 us aim (1.32 us). doc/datasheet.md gives the same figures with the curves.
+
+## Blocks
+
 | Block | File | Contents |
 |---|---|---|
 | vga_core | cells/vga_core.spice, layout/vga_core.py | the cascade: S1 (vga_cell_os, two unit halves with the offset feedback pair and its own common-mode servo), S2 (two vga_cell) and S3 (four vga_cell), with the enable inverter, the NMOS-load rail switch and the inter-stage clamps. The unit cell vga_cell is a degenerated pair on split tails with switched R_L, R_D in two halves, NMOS follower and PMOS current loads, neutralisation and degeneration capacitors. Every tail has an enable switch at its drain and every PMOS load one at its source, so each branch from vdd to vss is opened by en. The layout script draws the core from the kit's PCells |
@@ -30,16 +79,6 @@ The gain stages are a cascade of identical gate-tuned unit cells. Each cell is a
 | vga (model) | model/vga.va | Verilog-A behavioural model of vga_top, with the same pins; the model and im3 benches fit its parameters from block simulations at each corner (doc/notes/model.md) |
 
 Every block uses only sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Devices are sized from the gm/ID tables that `make gmid` builds in ngspice from the kit (scripts/gmid.py).
-
-## Results
-
-Every row of the specification and every project row, with its worst figure over the five corners (tt 1.2 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -20 C, ff_hot 1.32 V 85 C) and the mismatch samples. "Extracted core" means the drawn core simulated from its extraction (capacitance only) with the generator, the offset loop and the bias on their schematics with estimated wire loads. Every figure comes from the run named in the last column, RUNNAME.
-
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-ROWS
-
-Two project rows are missed and stand in signoff/pending with their causes: peaking (1.68 dB at vctrl 0.1 V, ff_cold) and supply_step (0.69 us at vctrl 0.1 V, ss_hot). The drawn generator, offset loop and bias are not built yet and are listed there as well. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.61 dB against 16.8 dB), the extracted bandwidth at ss_cold (327.8 MHz against 340 MHz) and the control step's 0.5 us aim (1.32 us). doc/datasheet.md gives the same figures with the curves.
 
 ## Pins
 
@@ -77,7 +116,7 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 | `make` | compiles the sequencer for d_cosim and the behavioural model, and runs the main job, `signoff run` on every configuration in signoff/ |
 | `make test` | runs the pytest suite of the measurement code, then `signoff run` on every configuration |
 
-`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. With the extracted core in every bench each whole-macro transient takes 3 to 8 minutes. The whole `.ci/run` of commit 4e2bc49 on a clean clone with an empty HOME took 53 minutes on 8 cores (spec stage 2797 s, planted faults 328 s, the core's own configuration under a minute) and ended SIGNOFF PASS for both configurations. That is over the 30 minutes aimed at. Most of it is the 35 wake-up records and the gain sweeps (doc/notes/ci-duration.md).
+`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. The whole `.ci/run` of commit ca3c50d on a clean clone with an empty HOME took 18.9 minutes on 8 cores (spec stage 871 s, planted faults 230 s, the core's own configuration about 1.5 minutes) and ended SIGNOFF OPEN for signoff/vga.toml, with the two pending rows as its only failures, and SIGNOFF PASS for signoff/vga_core.toml. The CPU time of every bench before and after the time steps, tones, node sets and solver were chosen is in doc/notes/ci-duration.md, and doc/notes/operating-points.md says how the operating points converge without ngspice's transient fallback.
 
 | Target | What it does |
 |---|---|
@@ -89,6 +128,11 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 | `make gmid` | rebuilds the gm/ID tables in build/gmid |
 | `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow, into build/flow |
 | `make im3-transistors` | runs the im3 bench on the model, then the same two-tone record on the whole top on transistors at tt, outside CI (doc/notes/model-im3.md) |
+| `make nodesets` | rebuilds benches/nodesets.inc and benches/nodesets_open.inc from the analog top's operating points at the cold corners. Run it after a netlist or layout change |
+| `make capacitor-sweep` | sweeps the neutralisation and degeneration capacitors on the extracted core at four corners and three control levels, outside CI (doc/notes/vga_core-bandwidth-floorplan.md) |
+| `make pd-blocks` | splits the power-down current at ff_hot by block (doc/notes/powerdown-current.md) |
+| `make p1db-fft` | cross-checks the compression point at tt by FFTs of steady records (doc/notes/p1db-cross-check.md) |
+| `make s1-servo` | prints S1's common mode against vcm over the control range at the five corners (doc/notes/vga_core-s1-servo.md) |
 
 `signoff sim signoff/vga.toml BENCH --corner tt` runs one bench at one corner while you work.
 

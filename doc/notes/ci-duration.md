@@ -54,3 +54,35 @@ The function record was run at every corner after the change (commit 1246621, 96
 One figure moved by more than its resolution. At ff_hot and vctrl 0.9 V the wake time reads 1.00 us against 0.91 us before (`--at vctrl=0.9`, same commits). In both records the gain stays within 0.05 dB of the -0.5 dB bound for about 0.1 us (0.84 to 1.0 us after enable at 50 MHz, 0.92 to 1.0 us at 12.5 MHz), so small changes move the crossing. The lower tone adds one of them. While fast is high, the offset loop's corner near 8 MHz takes 0.4 to 0.6 dB more from 12.5 MHz than from 50 MHz, and the difference fades within 0.15 us of fast falling, about 0.81 us after enable (ready at 1.97 us less 58 cycles). From 0.96 us on, the two records agree within 0.03 dB. The fast-mode high-pass can only lengthen a wake time read at 12.5 MHz, and ready still rises 0.97 us after the wake time there. Note also that a wake time read from one-period windows can fall short of the settling by up to half a period, now 40 ns against 10 ns before.
 
 The 35 wake records, the restart record and the new record of the other sign come to about 37 times 90 s on this machine, where a wake record took 230 s (ss_cold, vctrl 0.1 V) to 344 s (ff_hot, vctrl 0.9 V) before.
+
+## Every bench before and after
+
+The node sets, the 1 Tohm shunt and KLU came after the tones and steps above (doc/notes/operating-points.md). KLU, ngspice's other sparse solver, halved the time of the large decks with the same figures: the gain sweep at tt gave the same 41 gains within 7e-6 dB in 23 s against 49 s, and the wake record at ss_cold and vctrl 0.1 V the same wake time, ready margin, final gain and offset in 53 s against 101 s (run folders of the whole run of 97933fd rerun with the solver changed). It failed in three places, which now select Sparse in their own decks: .noise gives no figure under it (the noise deck and the model bench's core deck), the supply-step transient stalled after the step, and the start-up bench's powered-down operating point failed at ss_cold. The stall was found in a clean-clone `.ci/run` of ef79a95, which was stopped, and the start-up failure in the `.ci/run` of d8fad12.
+
+"Before" is the CPU time of one run at the named corner on commit d3926c2, measured with `signoff sim` on this machine with other simulations beside it, or the figure from the CI of 3fe8537 where no run was made here. "After" is each run's wall time inside the whole `.ci/run` of ca3c50d on a clean clone, where eight runs shared the eight cores, so it is close to the run's CPU time. Several benches changed what they do: the ac bench sweeps three control levels, the p1db bench records three levels at 10 MHz, the stability bench breaks eight loops at three levels instead of five loops, and the wake and restart records carry an input offset and ready.
+
+| Bench | Runs in CI | Before, one run | After, mean of the runs (largest) |
+|---|---|---|---|
+| wake | 36 | 230 s (ss_cold, 0.1 V); about 460 s on average in the CI of 3fe8537 | 68 s (92 s) |
+| stability | 5 | not measured; the new bench took 1068 s at ff_cold before the node sets | 147 s (241 s) |
+| control_step | 5 | 158 s (ss_hot) | 128 s (131 s) |
+| p1db | 5 | 158 s (ss_cold, one level) | 104 s (111 s), three levels |
+| gain | 15 | 314 s (tt), 1011 s (ff_cold) | 30 s (52 s) |
+| model | 5 | 106 s (tt) | 74 s (93 s) |
+| function | 5 | 207 s (ss_hot) | 69 s (74 s) |
+| startup | 5 | 307 s in the CI of 3fe8537 (ss_cold); its operating point failed here without the transient fallback | 68 s (71 s), 2 us record on Sparse |
+| supply_step | 5 | new | 67 s (73 s), on Sparse |
+| im3 | 5 | 33 s (tt) | 23 s (27 s) |
+| restart | 1 | 276 s (ss_cold) | 88 s |
+| power | 1 | 130 s (tt) | 86 s |
+| flow | 1 | 57 s | 56 s |
+| headroom | 5 | 30 s (ss_cold) | 8 s (10 s) |
+| sequencer | 1 | 38 s | 29 s |
+| ac | 5 | 17 s (ss_cold, one level) | 6 s (11 s), three levels |
+| noise | 5 | 18 s (tt) | 4 s (6 s) |
+| pd | 1 | 38 s (ff_hot) | 18 s |
+| law | 5 | 10 s (tt) | 2 s (3 s) |
+
+The runs of signoff/vga.toml now take 6,660 s in all, against about 30,600 s of decks alone in the CI of 3fe8537. The whole `.ci/run` of ca3c50d took 1,133 s (18.9 minutes) on 8 cores: spec stage 871 s, planted faults 230 s (the model bench at five corners for fault_circuit_model is most of it), and signoff/vga_core.toml about 90 s, with pytest, the sequencer and model builds and the layout in the rest. On a machine of 2 cores the same runs would take about an hour, within CI's two hours.
+
+The stability bench is the longest single run (241 s at tt), because at tt and the hot corners its 46 operating points still fall back to dynamic gmin stepping.
