@@ -52,8 +52,8 @@ XM8S lsn enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 
 * neutralisation
 * 5.5u squares, the largest of a sweep from 4u on the extracted core (make capacitor-sweep), raise
-* the bandwidth at maximum gain with the 26u degeneration squares from 309 to 328 MHz at ss_cold,
-* without adding to the peaking at vctrl 0.1 V
+* the bandwidth at maximum gain with the 26u degeneration squares from 309 to 328 MHz at ss_cold.
+* Peaking there falls from 1.65 to 1.55 dB at vctrl 0.1 V and rises from 0.38 to 0.46 dB at 0.5 V
 XCNP outn inn cap_cmim w=5.5u l=5.5u
 XCNN outp inp cap_cmim w=5.5u l=5.5u
 .ends vga_cell
