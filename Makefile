@@ -61,13 +61,13 @@ signoff: seq model layout
 	done
 
 # corner crossings and input common-mode ends, outside CI
-# Every block's shortest bench runs at the two crossings of benches/crossings.toml, then the
+# Every block's shortest bench runs at the four crossings of benches/crossings.toml, then the
 # gain and headroom benches run at ss_cold and ff_hot with the input common mode at 0.60 and
 # 0.70 V, each level in a copy of the tracked files with the benches' 0.65 V replaced. Every
 # run goes ahead even when one misses, and the target then fails.
 crossings: seq layout
 	@mkdir -p build/crossings; status=0; \
-	for corner in ff_wcs_hot ss_bcs_cold; do \
+	for corner in ff_wcs_hot ss_bcs_cold ss_bcs_lv_cold ss_bcs_lv_hot; do \
 	  for bench in startup headroom ac gain; do \
 	    echo "crossings: $$bench at $$corner"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
