@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from vga_measure.wake import ready_after_wake, ready_rise, wake_time
+from vga_measure.wake import last_rise, ready_after_wake, ready_rise, wake_time
 
 FREQ = 50e6
 T_ENABLE = 100e-9
@@ -183,3 +183,86 @@ def test_moving_supply_raises():
     t, vin, vout, ready_level, supply = ready_record(1.6e-6, 1.83e-6)
     with pytest.raises(ValueError, match="supply moves"):
         ready_rise(t, ready_level, supply * (1 + 0.01 * (t > 2e-6)), T_ENABLE)
+
+
+def creeping_record():
+    """Build a record that comes to 0.6 dB below GAIN, then creeps to 0.3 dB below it."""
+    return record([(0, 0.0, 0.3), (T_ENABLE + 200e-9, GAIN * 10 ** (-0.6 / 20), 0.0),
+                   (T_ENABLE + 600e-9, GAIN * 10 ** (-0.3 / 20), 0.0)])
+
+
+def test_settled_gain_replaces_the_end_of_the_record():
+    print("wake: judged against the settled gain, 0.3 dB above the end of the record")
+    t, vin, vout = creeping_record()
+    by_end = wake_time(t, vin, vout, FREQ, T_ENABLE)
+    assert by_end["wake_s"] == pytest.approx(200e-9, abs=1e-12)
+    settled = wake_time(t, vin, vout, FREQ, T_ENABLE, settled_gain=GAIN)
+    # The window from 590 ns holds half a period of each level and reads 0.45 dB below GAIN
+    assert settled["wake_s"] == pytest.approx(590e-9, abs=1e-12)
+    assert settled["final_gain_db"] == pytest.approx(20 * np.log10(GAIN), abs=1e-9)
+    assert settled["end_error_db"] == pytest.approx(-0.3, abs=0.005)
+    assert settled["end_gain_db"] == pytest.approx(20 * np.log10(GAIN) - 0.3, abs=0.005)
+
+
+def test_settled_gain_below_the_record():
+    print("wake: judged against a settled gain 0.3 dB below the end of the record")
+    t, vin, vout = record([(0, 0.0, 0.3), (T_ENABLE + 200e-9, GAIN * 10 ** (0.6 / 20), 0.0),
+                           (T_ENABLE + 400e-9, GAIN, 0.0)])
+    result = wake_time(t, vin, vout, FREQ, T_ENABLE, settled_gain=GAIN * 10 ** (-0.3 / 20))
+    assert result["wake_s"] == pytest.approx(400e-9, abs=1e-12)
+    assert result["end_error_db"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_settled_gain_skips_the_drift_check():
+    print("wake: a record that still drifts 0.15 dB, judged against its settled gain")
+    t, vin, vout = record([(0, 0.0, 0.3), (T_ENABLE + 200e-9, GAIN, 0.0)],
+                          drift_db_per_s=0.15 / 0.5e-6)
+    result = wake_time(t, vin, vout, FREQ, T_ENABLE, settled_gain=GAIN * 10 ** (0.35 / 20))
+    assert 0.14 < result["drift_db"] < 0.16
+    assert result["wake_s"] == pytest.approx(200e-9, abs=1e-12)
+
+
+def test_record_that_ends_unsettled_raises():
+    print("wake: the end of the record lies 0.7 dB from the settled gain")
+    t, vin, vout = creeping_record()
+    with pytest.raises(ValueError, match="no wake-up"):
+        wake_time(t, vin, vout, FREQ, T_ENABLE, settled_gain=GAIN * 10 ** (0.4 / 20))
+    with pytest.raises(ValueError, match="no wake-up"):
+        wake_time(t, vin, vout, FREQ, T_ENABLE, settled_gain=GAIN * 10 ** (-0.9 / 20))
+
+
+@pytest.mark.parametrize("bad", [0.0, -GAIN, np.nan, "high"])
+def test_bad_settled_gain_raises(bad):
+    t, vin, vout = creeping_record()
+    with pytest.raises(ValueError, match="settled_gain"):
+        wake_time(t, vin, vout, FREQ, T_ENABLE, settled_gain=bad)
+
+
+def enable_record(edges, stop=2e-6, step=1e-9):
+    """Build an en record that starts low and toggles at the given times, with 2 ns edges."""
+    t = np.arange(0, stop + step / 2, step)
+    level = np.zeros_like(t)
+    for k, edge in enumerate(edges):
+        ramp = np.clip((t - edge) / 2e-9 + 0.5, 0, 1)
+        level = level + (ramp if k % 2 == 0 else -ramp)
+    return t, VDD * level, np.full_like(t, VDD)
+
+
+def test_last_rise_takes_the_second_enable():
+    print("wake: en rises at 100 ns, falls at 400.5 ns and rises again at 500.25 ns")
+    t, en, supply = enable_record([100e-9, 400.5e-9, 500.25e-9])
+    assert last_rise(t, en, supply) == pytest.approx(500.25e-9, abs=1e-12)
+    t, en, supply = enable_record([100.25e-9])
+    assert last_rise(t, en, supply) == pytest.approx(100.25e-9, abs=1e-12)
+
+
+def test_last_rise_needs_en_high_at_the_end():
+    t, en, supply = enable_record([100e-9, 400e-9])
+    with pytest.raises(ValueError, match="low at the end"):
+        last_rise(t, en, supply)
+    with pytest.raises(ValueError, match="never rises"):
+        last_rise(t, np.full_like(t, VDD), supply)
+    with pytest.raises(ValueError):
+        last_rise(t, en[:-2], supply)
+    with pytest.raises(ValueError, match="supply moves"):
+        last_rise(t, en, supply * (1 + 0.01 * (t > 1e-6)))
