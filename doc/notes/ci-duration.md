@@ -33,7 +33,7 @@ With the clock out of the way, the truncation error on the tone holds the step n
 
 The record lengths stay. The wake record ends at 4 us because at ss_cold and vctrl 0.1 V the gain rings until about 3.5 us, and the restart record runs as long after its second enable. Every segment of control_step lasts 2 us because the gain at maximum control still moves by 0.076 and 0.096 dB over a segment's last 0.25 us at ss_hot, against the 0.1 dB allowed.
 
-control_step has no clock, and all of its 6,240 points sat at the 2 ns limit. A trial with a 4 ns limit, not kept, took 3,924 points but the same 155 s, so the time a point grew with the step, and it gave the same six settling times. A lower tone would coarsen the 20 ns resolution while the row's margin is 30 ns (1.32 us against 1.35 us), so the bench is unchanged.
+control_step has no clock, and all of its 6,240 points sat at the 2 ns limit. A trial with a 4 ns limit, not kept, took 3,924 points but the same 155 s, so the time a point grew with the step, and it gave the same six settling times. A lower tone would coarsen the 20 ns resolution while the row's margin is 30 ns (1.32 us against 1.35 us), so the bench is unchanged. The bench now runs one record a step from a settled level (doc/notes/control-step-settling.md).
 
 Each bench was run at its worst corner before and after, with `signoff sim signoff/vga.toml BENCH --corner CORNER` (wake with `--at vctrl=0.1 --samples 0`), extracted core and schematic generator, offset loop and bias. "Before" is commit d3926c2 and "after" commit 1246621, which also adds the wake decks' 10 mV input offset (doc/notes/wake-offset-and-ready.md). CPU is the user time of the whole `signoff sim` run on this machine of 8 cores, shared with other simulations, so the times compare with each other rather than with a CI run.
 

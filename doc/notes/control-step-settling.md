@@ -1,17 +1,51 @@
-# Control steps settle in about 1.3 us, not 0.5 us
+# Control-step settling
 
-The control_step bench steps vctrl among 0.1, 0.5 and 0.9 V and times each step to a gain within 0.5 dB of its final value. The aim was 0.5 us at every corner. On the extracted core the longest step takes 0.98 to 1.32 us, and only the steps down from 0.9 to 0.5 V come near the aim.
+The control_step bench (benches/control_step.sp, benches/control_step_post.py, python/vga_measure/control_step.py) times the gain's settling after a step of vctrl on the analog top. The offset loop is released (fast = 0) and en is high. The top is driven through 50 ohm per side, loaded with 200 fF per side, and a 10 mVppd differential 25 MHz tone runs through every record.
 
-| Corner | 0.1 to 0.5 V | 0.5 to 0.9 V | 0.9 to 0.5 V | 0.5 to 0.1 V | 0.1 to 0.9 V | 0.9 to 0.1 V |
-|---|---|---|---|---|---|---|
-| tt | 0.66 us | 1.02 us | 0.54 us | 0.62 us | 1.12 us | 0.60 us |
-| ss_cold | 0.68 us | 1.02 us | 0.54 us | 1.08 us | 1.12 us | 1.20 us |
-| ss_hot | 0.78 us | 1.20 us | 0.66 us | 0.72 us | 1.32 us | 0.72 us |
-| ff_cold | 0.56 us | 0.88 us | 0.48 us | 0.58 us | 0.98 us | 0.62 us |
-| ff_hot | 0.68 us | 1.00 us | 0.56 us | 0.74 us | 1.12 us | 0.80 us |
+Each step has a transient of its own, which starts from the DC operating point at the level it steps from, so the generator, the servos and the offset loop are settled at the edge. The same deck runs an ac analysis at 25 MHz at each level, and each step is judged against that small-signal gain at its target level. The ac drive sits in series with the tone sources at 0 V DC, so it does nothing in the transients.
 
-The figures come from the whole `.ci/run` on a clean clone of commit 36f86b2, extracted core. The earlier figure of 1.14 us at ss_cold (commit 421a7df, S1's servo at 2 uA) is in the history of signoff/pending.
+## Measurement
 
-Steps up to maximum gain are the slowest. The likely cause, not yet shown by a run, is that near the top of the range the NMOS loads carry only the small difference between the tail's current and the PMOS loads' and R_L's, so the gain there follows the generator's vcp servo and vcn loop and S1's common-mode servo, whose crossings lie near 1 MHz at ss_cold (stability bench on the files of commit 339eeb9), so the last 0.5 dB takes about three of their time constants. The cause has not been taken further. A faster generator would need both of its loops moved to higher crossings together, because they share the replica node and ring against each other at the low-gain end (doc/notes/vga_core-s1-servo-wake.md).
+| Item | Choice |
+|---|---|
+| steps | 0.1 to 0.5, 0.5 to 0.9, 0.9 to 0.5, 0.5 to 0.1, 0.1 to 0.9 and 0.9 to 0.1 V at 1.2 V, scaled with vdd, with a 2 ns edge through 1 kohm |
+| record | 3 us a step, the edge at 0.2 us |
+| time step | at most 2 ns, 20 points a period of the tone |
+| settled gain | v(outp,outn)/v(inp,inn) from an ac analysis at 25 MHz at 0.1, 0.5 and 0.9 V |
+| gain | one-period sine fits of input and output, windows 20 ns apart |
+| start check | the window that ends at the edge within 0.1 dB of the settled gain at the starting level |
+| step_XX_YY_us | start of the earliest window from which every window stays within 0.5 dB of the settled gain at the target level, less the edge |
+| time_us | the slowest of the six steps |
 
-The project row control_step is held at 1.35 us, the figure reached, and the README states that the aim is missed.
+The post script fails the run, and prints no figure, when any step misses one of these checks:
+
+- the record starts within 0.1 dB of the settled gain at its starting level, which shows that the operating point holds
+- the gain is within 0.5 dB of the settled gain at the target level at the end of the record and has been within it for the last 0.3 us at least
+- the control sits within 10 mV of its levels before the edge and at the end, and passes midway between them within one period of the edge
+- the settled gains move by at least 1 dB in the direction of the control
+
+With 2.8 us after the edge, the bench therefore reads settling times up to 2.5 us. The log gives each step's start error, its largest error and its error at the end of the record.
+
+## Figures
+
+Run with `signoff sim signoff/vga.toml control_step --corner CORNER --samples 0 --out build/x/CORNER` at each corner on commit 277c5ff, extracted core with the generator, the offset loop and the bias on their schematics with estimated wire loads.
+
+| Corner | 0.1 to 0.5 V | 0.5 to 0.9 V | 0.9 to 0.5 V | 0.5 to 0.1 V | 0.1 to 0.9 V | 0.9 to 0.1 V | time_us | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.66 us | 1.40 us | 0.56 us | 0.62 us | 1.54 us | 0.58 us | 1.54 us | 261 s |
+| ss_cold | 0.68 us | 1.46 us | 0.86 us | 1.16 us | 1.60 us | 1.32 us | 1.60 us | 251 s |
+| ss_hot | 0.78 us | 1.78 us | 0.90 us | 0.72 us | 1.94 us | 1.08 us | 1.94 us | 256 s |
+| ff_cold | 0.56 us | 1.16 us | 0.50 us | 0.58 us | 1.28 us | 0.62 us | 1.28 us | 238 s |
+| ff_hot | 0.68 us | 1.16 us | 0.56 us | 0.74 us | 1.28 us | 0.80 us | 1.28 us | 235 s |
+
+CPU is the user time of the whole `signoff sim` run, with three runs at once (tt, ss_cold, ss_hot) and then two on a machine of 8 cores shared with other simulations. Every start check held within 0.05 dB, the gain at 0.9 V lying 0.02 to 0.05 dB below the ac gain and at 0.1 and 0.5 V within 0.02 dB of it.
+
+The control_step row (at most 1.35 us) is missed at tt, ss_cold and ss_hot and met at ff_cold and ff_hot.
+
+## Steps to maximum gain
+
+Steps up to 0.9 V are the slowest at every corner. At 0.9 V, the generator's knee, the NMOS loads carry almost no current, and the gain approaches its settled value on a slow tail. At ss_hot the 0.1 to 0.9 V record is still 0.28 dB below the settled gain 2.8 us after the edge, and it closes by about 0.02 dB every 0.1 us, so the 0.5 dB band is reached late. The same step's record ends 0.22 dB below at tt, 0.24 dB at ss_cold, 0.18 dB at ff_cold and 0.08 dB at ff_hot. Two more records at ss_hot, made with the bench's deck cut down to them on commit 277c5ff and not kept, show that the tail runs into the ac gain. A 0.1 to 0.9 V step with 8 us after the edge read the same 1.94 us and ended 0.06 dB below the settled gain, still closing, and a record held at 0.9 V for 4 us stayed 0.02 dB below it throughout. Steps down from 0.9 V are faster, but at ss_cold the 0.9 to 0.1 V step undershoots by 1.5 dB and comes back into the band only at 1.32 us.
+
+## Earlier bench
+
+Up to commit 7f32d84 the bench ran one 12.3 us record through 0.1, 0.5, 0.9, 0.5, 0.1, 0.9 and 0.1 V, 2 us a level, and judged each step against the gain at the end of its own segment. In the records above, the gain 2 us after a step up to 0.9 V is still 0.16 dB (ff_hot) to 0.49 dB (ss_hot) short of the settled gain, so the steps up to 0.9 V were judged against a point on their own tail, and the steps down from 0.9 V started from an unsettled level. That bench read 0.98 to 1.32 us for the slowest step over the five corners (the whole `.ci/run` of 36f86b2, extracted core), and 1.32 us at ss_hot on 7f32d84 with the command above, where it took 146 s of CPU, run alone, against 256 s now. The six records now hold 18 us of transient against 12.3 us, all of it at the 2 ns limit.
