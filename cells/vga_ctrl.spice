@@ -138,12 +138,26 @@ XMS0 g3 nbias s0s vss sg13_lv_nmos w=2.8u l=4u ng=2
 * output mirror to the replica load, gain of 8 to I_N/2
 * low-voltage cascode input, so the diode and the sink see the same drain voltage
 XMCN outc vcas no vss sg13_lv_nmos w=2u l=0.5u ng=2
-* 0.45 uA/um at L=4u at the largest current; 16 um2 holds the mirror to about 2%
-XMNO no outc vss vss sg13_lv_nmos w=4u l=4u ng=2
+* 0.9 uA/um at L=2u at the largest current; L=2u halves outc's gate area to about 0.5 pF, because
+* the gate's charge after a surge must drain through the diode's own current
+XMNO no outc vss vss sg13_lv_nmos w=4u l=2u ng=2
 * eight of XMNO; the hot leakage above V_hi is about 130 nA at ff_hot
-XMSO so outc vss vss sg13_lv_nmos w=32u l=4u ng=16
+XMSO so outc vss vss sg13_lv_nmos w=32u l=2u ng=16
 * eight of XMCN
 XMCO s3 vcas so vss sg13_lv_nmos w=16u l=0.5u ng=8
+
+* standing current through the output mirror
+* At V_hi the converter's output is zero, so without it outc would sit near vss and a surge would
+* drain on the diode's subthreshold current alone, which held vcn 160 mV high for 2 us at ss_cold.
+* About 60 nA into outc sets the node's time constant near 0.3 us, and eight units into s3 take
+* its mirrored copy back out, so the replica and the cells keep only the mirror's error of about
+* 8% of it, which stays positive and keeps the vcn loop in regulation at the top of the range.
+* shared switch, so both sources see the same drop
+XMSTS sts enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+* 60 nA at tt from pbias; 4.8 um2 for about 3% of match
+XMSTO outc pbias sts vdd sg13_lv_pmos w=0.6u l=8u
+* eight units of XMSTO into the replica load's source
+XMSTC s3 pbias sts vdd sg13_lv_pmos w=4.8u l=8u ng=8
 
 * replica NMOS load
 * one half of 48u/0.26u, drain at vdd as in the cells. Its threshold mismatch scales every cell's
@@ -324,10 +338,16 @@ XMD8 k3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMD6 vcn enb vss vss sg13_lv_nmos w=1u l=0.13u
 * minimum pull, tail mirror to vdd
 XMU1 pt en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* L=0.5u keeps the pull's leakage into the converter gate small at ff_hot
-XMU2 g1 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+* Two stacked 4u/0.2u pull-ups bring the converter gates back to vdd within a 10 ns en-low pulse,
+* so the generator restarts from the state of a full power-down. A single 0.5u/0.5u pull left them
+* near 0.78 V, and the restart then rang for 2 us. The stack leaks about 1.3 nA at ff_hot.
+XMU2 g1 en u2 vdd sg13_lv_pmos w=4u l=0.2u
+* upper half of the stack
+XMU2B u2 en vdd vdd sg13_lv_pmos w=4u l=0.2u
 * as XMU2
-XMU8 g3 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XMU8 g3 en u8 vdd sg13_lv_pmos w=4u l=0.2u
+* upper half of the stack
+XMU8B u8 en vdd vdd sg13_lv_pmos w=4u l=0.2u
 * minimum pull, servo mirror to vdd
 XMU4 ap en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * minimum pull, servo first stage to vdd
@@ -342,10 +362,11 @@ XMU5 vcp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * converter start point
 * d2 is held at vss and aa at vdd, so at enable MPF is already on and P2 charges d2 to its level
 * as soon as g1 comes down. Starting from d2 at vdd left vcn at its maximum-gain value for 0.9 us.
-* Each pull is two stacked devices, so its leakage into d2 or aa stays near 2 nA at ff_hot.
-XMD9 d2 enb d2s vss sg13_lv_nmos w=0.5u l=2u
+* Each pull is two stacked devices, so its leakage into d2 or aa stays under 2 nA at ff_hot. The
+* 1u/0.13u pair empties d2 within a 10 ns en-low pulse and leaks about 0.3 nA.
+XMD9 d2 enb d2s vss sg13_lv_nmos w=1u l=0.13u
 * lower half of the stack
-XMD10 d2s enb vss vss sg13_lv_nmos w=0.5u l=2u
+XMD10 d2s enb vss vss sg13_lv_nmos w=1u l=0.13u
 * as XMD9
 XMU10 aa en aas vdd sg13_lv_pmos w=0.5u l=0.5u
 * upper half of the stack

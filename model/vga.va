@@ -16,11 +16,12 @@ module vga(inp, inn, outp, outn, vctrl, en, fast, bias_ok, vdd, vss);
     // noise input
     electrical noise;
 
-    // generator law, I_N = I_0 (exp(m (r_hi - vctrl/vdd)) - 1)
+    // generator law, I_N = I_0 (exp(m (r_hi - vctrl/vdd)) - 1) + I_floor
     parameter real gen_i0 = 2e-6 from (0:inf);
     parameter real gen_slope = 4.0 from (0:inf);
     parameter real gen_ratio_hi = 0.75;
     parameter real gen_round = 2e-3 from (0:inf);
+    parameter real gen_floor = 0 from [0:inf);
     parameter real vcm_ratio = 0.654 from (0:1);
     parameter real replica_tail = 110e-6 from (0:inf);
 
@@ -84,10 +85,10 @@ module vga(inp, inn, outp, outn, vctrl, en, fast, bias_ok, vdd, vss);
         phi = $vt;
         vcm = vcm_ratio * supply;
 
-        // generator law, rounded at the knee
+        // generator law, rounded at the knee, on the standing load current
         x = gen_slope * (gen_ratio_hi - ratio);
         y = (exp(min(x, 20)) - 1) / gen_round;
-        i_n = gen_i0 * gen_round * (max(y, 0) + ln(1 + exp(-abs(y))));
+        i_n = gen_i0 * gen_round * (max(y, 0) + ln(1 + exp(-abs(y)))) + gen_floor;
 
         // vcn: replica load carries I_N at vcm
         q = sqrt(i_n / load_ispec);

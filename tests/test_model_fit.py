@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from vga_measure.model_fit import (ekv_current, fit_conductance, fit_generator, fit_load_current,
+from vga_measure.model_fit import (ekv_current, fit_conductance, fit_generator, fit_load_current, generator_floor,
                                    fit_stage_gain, fit_stage_response, fit_supply_branch, fit_tanh_limit,
                                    generator_current, input_noise, largest_difference, load_conductance_ratio, low_corner,
                                    stage_response, supply_branch_current)
@@ -96,6 +96,30 @@ def test_generator_known_answer():
     assert result["ratio_hi"] == pytest.approx(0.757, abs=0.003)
     assert result["i_0"] == pytest.approx(9e-6, rel=0.12)
     assert result["error"] < 0.01
+
+
+def test_generator_floor_known_answer():
+    print("generator: 60 nA standing on the law, read at the top of the range")
+    ratio = np.linspace(0.08, 0.8, 60)
+    current = generator_current(ratio, 9e-6, 2.1, 0.757, 60e-9)
+    assert generator_floor(ratio, current, 0.75) == pytest.approx(
+        60e-9 + 9e-6 * np.expm1(2.1 * 0.007), rel=5e-3)
+    assert generator_floor(ratio, current, 0.78) == pytest.approx(60e-9, rel=1e-6)
+    assert generator_current(0.2, 9e-6, 2.1, 0.757, 60e-9) == pytest.approx(
+        generator_current(0.2, 9e-6, 2.1, 0.757) + 60e-9, rel=1e-9)
+
+
+def test_generator_floor_refuses_bad_input():
+    ratio = np.linspace(0.08, 0.8, 60)
+    current = generator_current(ratio, 9e-6, 2.1, 0.757, 60e-9)
+    with pytest.raises(ValueError, match="outside"):
+        generator_floor(ratio, current, 0.85)
+    with pytest.raises(ValueError, match="negative"):
+        generator_floor(ratio, current - 1e-6, 0.75)
+    with pytest.raises(ValueError):
+        generator_floor(ratio[::-1], current, 0.75)
+    with pytest.raises(ValueError):
+        generator_floor(ratio, current[:-1], 0.75)
 
 
 def test_generator_refuses_rising_current():

@@ -3,7 +3,7 @@
 import numpy as np
 
 from .dataio import read_table
-from .model_fit import (generator_current, input_noise, fit_conductance, fit_generator, fit_load_current, fit_stage_gain, fit_stage_response,
+from .model_fit import (generator_current, generator_floor, input_noise, fit_conductance, fit_generator, fit_load_current, fit_stage_gain, fit_stage_response,
                         fit_supply_branch, fit_tanh_limit, ekv_current, low_corner,
                         load_conductance_ratio, supply_branch_current, thermal_voltage)
 from .spice import run_deck, unit_cell_text
@@ -240,19 +240,21 @@ def fit_model(corner, generator, grid, core):
     vcm = generator["vcm"]
     current = ekv_current(generator["vcn"], vcm, load["i_spec"], load["v_t"], load["n"], load["u"])
     span = (generator["ratio"] >= CONTROL_SPAN[0] / 1.2 - 0.005) & (generator["ratio"] <= CONTROL_SPAN[1] / 1.2)
-    law = fit_generator(generator["ratio"][span], current[span], phi_t / conductance["r_par"])
-    params.update(gen_i0=law["i_0"], gen_slope=law["slope"], gen_ratio_hi=law["ratio_hi"])
+    floor = generator_floor(generator["ratio"], current, CONTROL_SPAN[1] / 1.2)
+    law = fit_generator(generator["ratio"][span], current[span] - floor, phi_t / conductance["r_par"])
+    params.update(gen_i0=law["i_0"], gen_slope=law["slope"], gen_ratio_hi=law["ratio_hi"], gen_floor=floor)
     params["vcm_ratio"] = float(np.mean(vcm) / vdd)
     replica = (supply_branch_current(generator["vcp"], vcm, vdd, branch["g_l"], branch["beta"],
                                      branch["v_tp"], branch["lam"]) + current)
     params["replica_tail"] = float(np.mean(replica[span]))
     report.append(f"generator: I_0 {law['i_0'] * 1e6:.3f} uA, m {law['slope']:.3f}, r_hi {law['ratio_hi']:.4f}, "
+                  f"floor {floor * 1e9:.1f} nA, "
                   f"worst {law['error'] * 100:.2f}%; vcm {np.mean(vcm):.4f} V; replica tail "
                   f"{params['replica_tail'] * 1e6:.2f} uA, spread {np.ptp(replica[span]) * 1e9:.0f} nA")
 
     # Stage gains, shares and poles from the core, at the law's load currents
     freq = np.real(core["settings"][0]["frequency"])
-    loads = generator_current(np.array(STAGE_SETTINGS) / 1.2, law["i_0"], law["slope"], law["ratio_hi"])
+    loads = generator_current(np.array(STAGE_SETTINGS) / 1.2, law["i_0"], law["slope"], law["ratio_hi"], floor)
     for stage in (1, 2, 3):
         responses = [setting[f"h{stage}"] for setting in core["settings"]]
         response = fit_stage_response(freq, responses)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .checks import number, same_length, series
+from .checks import increasing, number, same_length, series
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -136,10 +136,28 @@ def supply_branch_current(vcp, vout, vdd, g_l, beta, v_tp, lam):
     return g_l * (vdd - vout) + beta / 2 * overdrive ** 2 * (1 + lam * (vdd - vout))
 
 
-def generator_current(ratio, i_0, slope, ratio_hi):
-    """Exponential law of the generator, I_N = I_0 (exp(m (r_hi - r)) - 1), zero above r_hi."""
+def generator_current(ratio, i_0, slope, ratio_hi, floor=0.0):
+    """Exponential law of the generator, I_N = I_0 (exp(m (r_hi - r)) - 1), zero above r_hi, plus a floor."""
     ratio = np.asarray(ratio, dtype=float)
-    return i_0 * np.maximum(np.expm1(slope * (ratio_hi - ratio)), 0.0)
+    return i_0 * np.maximum(np.expm1(slope * (ratio_hi - ratio)), 0.0) + floor
+
+
+def generator_floor(ratio, current, ratio_top):
+    """Return the standing load current that the generator leaves at ratio_top, the top of the range.
+
+    The law reaches zero there, so the current of the sweep at ratio_top is the
+    standing part. ratio_top must lie inside the sweep.
+    """
+    ratio = series("ratio", ratio, min_length=2)
+    current = series("current", current, min_length=2)
+    same_length(ratio=ratio, current=current)
+    increasing("ratio", ratio)
+    ratio_top = number("ratio_top", ratio_top)
+    if not ratio[0] <= ratio_top <= ratio[-1]:
+        raise ValueError(f"ratio_top {ratio_top:g} lies outside the sweep")
+    if np.any(current < 0):
+        raise ValueError("load currents must not be negative")
+    return float(np.interp(ratio_top, ratio, current))
 
 
 def fit_generator(ratio, current, scale, floor=0.3e-6):
