@@ -15,11 +15,11 @@ from vga_measure.wake import last_rise, ready_after_wake  # noqa: E402
 
 TONE_HZ = 12.5e6
 COLUMNS = ("time", "vin_diff", "vout_diff", "ready_level", "supply", "enable")
-SETTLED_COLUMNS = ("frequency", "settled_gain", "fast_level", "enable_level")
+SETTLED_COLUMNS = ("frequency", "settled_gain", "fast_level", "enable_level", "offset_level")
 
 
 def settled_gain(path, supply):
-    """Return the settled gain at the tone from the deck's operating point with en high and fast low."""
+    """Return the settled gain at the tone and the output offset of the operating point with en high and fast low."""
     table = read_table(path)
     missing = [name for name in SETTLED_COLUMNS if name not in table]
     if missing:
@@ -33,7 +33,7 @@ def settled_gain(path, supply):
         raise ValueError(f"fast sits at {float(table['fast_level'][0]):.3f} V at the settled point")
     if float(table["enable_level"][0]) < 0.9 * supply:
         raise ValueError(f"en sits at {float(table['enable_level'][0]):.3f} V at the settled point")
-    return float(abs(table["settled_gain"][0]))
+    return float(abs(table["settled_gain"][0])), float(table["offset_level"][0])
 
 
 def report(folder, record):
@@ -44,7 +44,7 @@ def report(folder, record):
     if missing:
         raise ValueError(f"{record} lacks {', '.join(missing)}")
     time, supply = table["time"], table["supply"]
-    reference = settled_gain(folder / (Path(record).stem + "_settled.dat"), float(np.mean(supply)))
+    reference, settled_offset = settled_gain(folder / (Path(record).stem + "_settled.dat"), float(np.mean(supply)))
 
     # Time the wake-up from the last enable edge
     enable_s = last_rise(time, table["enable"], supply)
@@ -67,6 +67,7 @@ def report(folder, record):
     print(f"settled_gain_db = {result['final_gain_db']:.3f}")
     print(f"end_error_db = {result['end_error_db']:.4f}")
     print(f"final_offset_mv = {result['final_offset_v'] * 1e3:.3f}")
+    print(f"settled_offset_mv = {settled_offset * 1e3:.3f}")
     print(f"input_offset_mv = {input_offset * 1e3:.3f}")
     print(f"drift_db = {result['drift_db']:.4f}")
 

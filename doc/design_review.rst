@@ -379,3 +379,12 @@ review above.
        0.1 dB, and the record runs 4 us. S1's servo capacitor is tied to vcp, so the trim no
        longer travels from vdd at every wake-up (``doc/notes/vga_core-s1-servo-wake.md``).
      - Rows ``wake`` and ``wake_mismatch``.
+   * - P7
+     - At the top of the control range the gain crept 0.18 dB below its settled value for over
+       20 us after enable, and a 10 ns en-low pulse left the converter half reset, so the
+       restart took 2.04 us at ss_cold.
+     - Serious
+     - A standing current through the generator's output mirror, taken back at the replica,
+       and stronger converter resets (``doc/notes/vga_ctrl-top-of-range-and-short-restart.md``).
+     - Rows ``wake`` and ``control_step`` judged against the settled gain, and project rows
+       ``wake_restart_short`` and ``ready_after_restart_short``.

@@ -36,12 +36,12 @@ def write_record(folder, name, enable, wake, ready, columns=COLUMNS, pulse=None)
     write_columns(folder / name, t, "time", {column: data[column] for column in columns})
 
 
-def write_settled(folder, name, gain=GAIN, frequency=TONE, fast=0.0, enable=VDD):
-    """Write the settled point: the complex gain at the tone and the fast and en levels."""
+def write_settled(folder, name, gain=GAIN, frequency=TONE, fast=0.0, enable=VDD, offset=0.0021):
+    """Write the settled point: the complex gain at the tone, the fast and en levels and the offset."""
     phase = np.exp(0.3j)
     write_columns(folder / name, np.array([frequency]), "frequency",
                   {"settled_gain": np.array([gain * phase]), "fast_level": np.array([fast]),
-                   "enable_level": np.array([enable])})
+                   "enable_level": np.array([enable]), "offset_level": np.array([offset])})
 
 
 def write_columns(path, scale, scale_name, columns):
@@ -83,6 +83,7 @@ def test_wake_record_gives_margin(tmp_path):
     assert values["enable_us"] == pytest.approx(0.1, abs=0.002)
     assert values["input_offset_mv"] == pytest.approx(10.0, abs=0.01)
     assert values["settled_gain_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.001)
+    assert values["settled_offset_mv"] == pytest.approx(2.1, abs=1e-3)
     assert abs(values["end_error_db"]) < 0.01
 
 

@@ -1,16 +1,29 @@
 # Wake benches with an input offset, and ready after the wake time
 
+## The bench
+
+The wake and restart rows run one command bench, benches/wake.py, on the whole macro with the sequencer in d_cosim. It runs two decks of the same circuit, each in its own ngspice process, because the sequencer's Icarus image runs only once in a process:
+
+| Deck | What it gives |
+|---|---|
+| settled point | the operating point with en high and fast held low by a 1 mohm resistor on the macro's fast net, and the small-signal gain v(outp,outn)/v(inp,inn) at the tone. This is the final gain |
+| record | the transient from power-down, or with an en-low pulse, with the resistor open |
+
+The two decks differ only in the en source and that resistor's value, so a mismatch sample draws the same devices in both. In two mismatch samples at tt and vctrl 0.5 V the settled gains were 5.558 and 6.459 dB and the record's ends lay 0.013 and 0.015 dB from them, as in the nominal run (`signoff sim signoff/vga.toml wake --corner tt --samples 2 --at vctrl=0.5` on the files of commit f59276a). The post script (benches/wake_post.py, with python/vga_measure/wake.py) reads the last rising edge of en from the record and judges every window against the settled gain. The last window must already lie within 0.5 dB of it and its offset within 20 mV, or the run fails, and end_error_db prints how far the record's end lies from the settled gain. The restart rows set the first enable time and the pulse length with the parameters enable_us and low_ns (0.3 us and 100 ns unless a row gives them).
+
+The wake time was once judged against the record's own last window, with a check that the gain moved by less than 0.1 dB over the last 0.5 us. At the top of the control range the gain crept more slowly than that, so the figures below, which come from that measurement, read short there (doc/notes/vga_ctrl-top-of-range-and-short-restart.md).
+
 ## Input offset
 
-Both inputs used to sit at 0.65 V, and the nominal circuit is symmetric, so the output offset met its 20 mV from the first window at every corner and the offset loop was only tested in the mismatch samples. The wake and restart decks now put a differential DC offset of 10 mV on the input, inp 5 mV above 0.65 V and inn 5 mV below, through the 50 ohm sources, with the 10 mVppd tone on top. The offset loop must remove it within the same wake time.
+Both inputs used to sit at 0.65 V, and the nominal circuit is symmetric, so the output offset met its 20 mV from the first window at every corner and the offset loop was only tested in the mismatch samples. The wake and restart decks put a differential DC offset of 10 mV on the input, inp 5 mV above 0.65 V and inn 5 mV below, through the 50 ohm sources, with the 10 mVppd tone on top. The offset loop must remove it within the same wake time.
 
-The deck sets the offset with `.param offset_mv=10`. A row's `at` value of offset_mv overrides it, because signoff writes its parameters again after the deck's own lines and ngspice takes the last definition. This was tried on a plain ngspice deck first and is seen in every run: the post script fits the input's DC over the last period of the record and prints input_offset_mv, which reads 10 in the wake rows' runs and -10 in the wake_offset_negative run. The locked wake, wake_mismatch and wake_restart rows therefore run +10 mV, and wake_offset_negative runs -10 mV at ss_cold and vctrl 0.1 V.
+The bench takes the offset from the row's offset_mv, 10 mV unless a row gives another. The post script fits the input's DC over the last period of the record and prints input_offset_mv, which reads 10 in the wake rows' runs and -10 in the wake_offset_negative run. The locked wake, wake_mismatch and wake_restart rows therefore run +10 mV, and wake_offset_negative runs -10 mV at ss_cold and vctrl 0.1 V.
 
 Note that at vctrl 0.1 V the gain is -5.5 to -7.3 dB, so 10 mV at the input gives only 4.3 to 5.3 mV at the output before the loop acts, inside the 20 mV tolerance. The offset half of the criterion binds in the upper part of the control range, where the final gains at vctrl 0.9 V (16.5 to 19.5 dB) would give 67 to 94 mV without the loop. The final offsets at 0.1 V (0.26 to 0.50 mV, of the input's sign) show that the loop works there too.
 
 ## ready after the wake time
 
-The wake and restart decks write ready and the supply into their records. The post script (benches/wake_post.py, with ready_rise and ready_after_wake in python/vga_measure/wake.py) takes ready's rise through vdd/2 after the last enable edge. ready must be low at that edge, rise exactly once and stay high to the end of the record, or the run fails. It prints:
+The records hold ready, en and the supply. The post script takes ready's rise through vdd/2 after the last enable edge. ready must be low at that edge, rise exactly once and stay high to the end of the record, or the run fails. It prints:
 
 | Figure | Meaning |
 |---|---|
