@@ -119,6 +119,16 @@ def record_deck(corner, mode, values):
     return "\n".join(lines) + "\n"
 
 
+def macro_node_sets():
+    """Return the enabled analog top's node sets, renamed from XDUT to the macro's analog top."""
+    text = (ROOT / "benches" / "nodesets.inc").read_text()
+    lines = [line.replace("v(xdut.", "v(xmacro.xtop.") for line in text.splitlines()
+             if line.startswith(".nodeset")]
+    if not lines:
+        raise RuntimeError("benches/nodesets.inc holds no node sets")
+    return lines
+
+
 def settled_deck(corner, mode, values):
     """Return the deck of the settled amplifier's gain at the tone, en high and fast low.
 
@@ -128,6 +138,7 @@ def settled_deck(corner, mode, values):
     """
     lines = [f"Settled gain of the whole macro, {mode} point", f".include {corner.header}",
              f".include {corner.netlist}", *circuit(values, "{vdd}", "1m")]
+    lines += ["", "* node sets of the enabled analog top", *macro_node_sets()]
     lines += [
         "",
         ".control",
