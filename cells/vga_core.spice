@@ -18,10 +18,11 @@ XM3S sp en tp vss sg13_lv_nmos w=66u l=0.13u ng=12
 XM4S sn en tn vss sg13_lv_nmos w=66u l=0.13u ng=12
 
 * degeneration
-* 400 ohm sets (gm + gmb) R_S/2 near 0.4. 1 pF puts the zero near 400 MHz, which the extracted
-* wiring needs at maximum gain, and peaks the response by up to 1.7 dB at the low-gain end.
+* 400 ohm sets (gm + gmb) R_S/2 near 0.4. 1.2 pF, drawn 26u wide to fit the cell and 30.5u long,
+* puts the zero near 330 MHz. That wins back the bandwidth at maximum gain that S1's lighter
+* degeneration costs, and peaks the response by up to 1.3 dB at the low-gain end.
 XRS sp sn vss rppd w=2u l=2.84u b=0
-XCS sp sn cap_cmim w=26u l=26u
+XCS sp sn cap_cmim w=26u l=30.5u
 
 * output common-mode resistors behind their enable switches
 * 14 kohm carries about 29 uA at tt, so the tail still feeds the NMOS loads at ss_cold
@@ -51,9 +52,9 @@ XM7S lsp enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 XM8S lsn enb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 
 * neutralisation
-* 5.5u squares, the largest of a sweep from 4u on the extracted core (make capacitor-sweep), raise
-* the bandwidth at maximum gain with the 26u degeneration squares from 309 to 328 MHz at ss_cold.
-* Peaking there falls from 1.65 to 1.55 dB at vctrl 0.1 V and rises from 0.38 to 0.46 dB at 0.5 V
+* 5.5u squares, the largest of a sweep from 4u on the extracted core (make capacitor-sweep), raised
+* the bandwidth at maximum gain with 400 ohm and 26u degeneration squares from 309 to 328 MHz at
+* ss_cold. Peaking there fell from 1.65 to 1.55 dB at vctrl 0.1 V and rose from 0.38 to 0.46 dB at 0.5 V
 XCNP outn inn cap_cmim w=5.5u l=5.5u
 XCNN outp inp cap_cmim w=5.5u l=5.5u
 .ends vga_cell
@@ -73,8 +74,11 @@ XM3AS spa en tpa vss sg13_lv_nmos w=66u l=0.13u ng=12
 XM4AS sna en tna vss sg13_lv_nmos w=66u l=0.13u ng=12
 
 * degeneration
-XRSA spa sna vss rppd w=2u l=2.84u b=0
-XCSA spa sna cap_cmim w=26u l=26u
+* 200 ohm sets (gm + gmb) R_S/2 near 0.18 and raises S1's gain by about 1 dB, which makes up what
+* the pairs' moderate inversion costs all three stages with fast resistors at 1.08 V. S1's output
+* at the low-gain end is limited by its tail current, so its compression there stays where it was.
+XRSA spa sna vss rppd w=2u l=1.3u b=0
+XCSA spa sna cap_cmim w=26u l=30.5u
 
 * output common-mode resistors behind their enable switches
 XRLPA rlpa outp vss rppd w=1u l=54.2u b=0
@@ -106,8 +110,8 @@ XM3BS spb en tpb vss sg13_lv_nmos w=66u l=0.13u ng=12
 XM4BS snb en tnb vss sg13_lv_nmos w=66u l=0.13u ng=12
 
 * degeneration
-XRSB spb snb vss rppd w=2u l=2.84u b=0
-XCSB spb snb cap_cmim w=26u l=26u
+XRSB spb snb vss rppd w=2u l=1.3u b=0
+XCSB spb snb cap_cmim w=26u l=30.5u
 
 * output common-mode resistors behind their enable switches
 XRLPB rlpb outp vss rppd w=1u l=54.2u b=0

@@ -48,8 +48,9 @@ SIZES = {
     "rail_switch": ("pmos", 60, 0.13, 12),
     "clamp": ("nmos", 1, 0.13, 1),
 }
-RESISTORS = {"degeneration": (2, 2.84), "load": (1, 54.2), "divider": (1, 8.9)}
-CAPACITORS = {"degeneration": (26, 26), "neutralisation": (5.5, 5.5), "servo": (26, 26)}
+RESISTORS = {"degeneration": (2, 2.84), "first_degeneration": (2, 1.3), "load": (1, 54.2),
+             "divider": (1, 8.9)}
+CAPACITORS = {"degeneration": (26, 30.5), "neutralisation": (5.5, 5.5), "servo": (26, 26)}
 
 ACTIV, POLY, CONT, M1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
 M2, M3, M4, M5, TM1 = (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -424,9 +425,12 @@ def stage_cell(name, first_stage=False):
     rect(cell, PSD, 5.2 + GAP - 0.18, PMOS_ROW - 0.3, end + 0.18, Y["pmos_top"] + 0.3)
 
     # degeneration resistor between the sp and sn columns, right of the pair
-    degeneration_width, degeneration_length = RESISTORS["degeneration"]
-    x_sn = max(21.9, pair_end + 2.6)
-    x_sp = x_sn + degeneration_length + 0.56
+    # The sp column and the divider right of it stay where the unit cell's resistor puts them,
+    # so the first stage's shorter resistor moves only the sn column. A divider moved left put
+    # its outp.2 via within the Via1 space of a follower strip's via.
+    degeneration_width, degeneration_length = RESISTORS["first_degeneration" if first_stage else "degeneration"]
+    x_sp = max(21.9, pair_end + 2.6) + RESISTORS["degeneration"][1] + 0.56
+    x_sn = x_sp - degeneration_length - 0.56
     y_rs = Y["pair_row"] + 1.5
     degeneration = device("rppd", w=f"{degeneration_width}u", l=f"{degeneration_length}u", b=0)[0]
     cell.add(gdstk.Reference(degeneration, (x_sn + 0.28, y_rs + degeneration_width / 2),
@@ -442,7 +446,8 @@ def stage_cell(name, first_stage=False):
     # degeneration capacitor right of the neutralisation pair, bottom plate on sn
     # Both columns lie under the bottom plate, so the sp column climbs past its top edge and
     # reaches the top plate through TopMetal1 from there. The plate starts 3.4 um right of the
-    # in_n column for the TM1.b space to that column's top-plate via.
+    # in_n column for the TM1.b space to that column's top-plate via. Its length sets where the
+    # sp column's Metal4 pad lands, which must fall between two tracks.
     width, length = CAPACITORS["degeneration"]
     x_cs = COLUMNS["in_n"] + 3.4
     if x_cs + width + 0.9 > right:
@@ -450,6 +455,8 @@ def stage_cell(name, first_stage=False):
     cell.add(gdstk.Reference(device("cmim", w=f"{width}u", l=f"{length}u")[0], (x_cs, 1.5)))
     stack(cell, 2, 5, x_sn, Y["sn.2"])
     y_top = 1.5 + length + 1.8
+    if any(abs(y_top - track(slot)) < 0.55 for slot in SLOTS):
+        raise SystemExit("layout: the degeneration capacitor's top-plate via lands on a track")
     vline(cell, M3, x_sp, y_rs, y_top + 0.2)
     stack(cell, 3, 5, x_sp, y_top)
     topvia(cell, x_sp, y_top)
