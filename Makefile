@@ -104,7 +104,7 @@ im3-transistors: seq model layout
 # figures. The capacitor sweep substitutes the neutralisation and degeneration squares in a copy
 # of the extracted core for each pair of sizes, two pairs at a time.
 SWEEP_NEUTRALISATION ?= 4 4.5 5 5.5
-SWEEP_DEGENERATION ?= 16 20 24 26 28
+SWEEP_DEGENERATION ?= 20 24 26 28 30
 SWEEP_CORNERS ?= ss_cold,ss_hot,ff_cold,ff_hot
 .PHONY: capacitor-sweep pd-blocks p1db-fft s1-servo
 
