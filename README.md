@@ -92,7 +92,7 @@ Every block uses only sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Devices are
 | ready | output | 1 once the wake-up count is done |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The clock must run while en is 1. Without it fast stays 1 and the offset loop stays in its fast-settle mode, with its lower corner near 8 MHz.
+The clock must run while en is 1. Without it fast stays 1 and the offset loop stays in its fast-settle mode, at 16 times its released current, so its lower corner stays high.
 
 ## Sequencer
 
