@@ -37,6 +37,7 @@ def top_and_model_deck(corner, params):
         "Rsp sp inp 50",
         "Rsn sn inn 50",
         "XDUT inp inn outp outn vctrl en fast bias_ok vdd 0 vga_top",
+        f".include {ROOT}/benches/nodesets.inc",
         "Cop outp 0 200f",
         "Con outn 0 200f",
         "",
