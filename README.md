@@ -69,7 +69,7 @@ Two project rows are missed and stand in signoff/pending with their causes: peak
 
 | Block | File | Contents |
 |---|---|---|
-| vga_core | cells/vga_core.spice, layout/vga_core.py | the cascade: S1 (vga_cell_os, two unit halves with the offset feedback pair and its own common-mode servo), S2 (two vga_cell) and S3 (four vga_cell), with the enable inverter, the NMOS-load rail switch and the inter-stage clamps. The unit cell vga_cell is a degenerated pair on split tails with switched R_L, R_D in two halves, NMOS follower and PMOS current loads, neutralisation and degeneration capacitors. Every tail has an enable switch at its drain and every PMOS load one at its source, so each branch from vdd to vss is opened by en. The layout script draws the core from the kit's PCells |
+| vga_core | cells/vga_core.spice, layout/vga_core.py | the cascade: S1 (vga_cell_os, two halves of the unit cell with a lighter degeneration resistor, the offset feedback pair and its own common-mode servo), S2 (two vga_cell) and S3 (four vga_cell), with the enable inverter, the NMOS-load rail switch and the inter-stage clamps. The unit cell vga_cell is a degenerated pair on split tails with switched R_L, R_D in two halves, NMOS follower and PMOS current loads, neutralisation and degeneration capacitors. Every tail has an enable switch at its drain and every PMOS load one at its source, so each branch from vdd to vss is opened by en. The layout script draws the core from the kit's PCells |
 | vga_ctrl | cells/vga_ctrl.spice | control-voltage generator: attenuator, exponential converter, replica NMOS load (vcn), replica half-cell and servo (vcp) |
 | vga_dcoc | cells/vga_dcoc.spice | offset loop: weak-inversion OTA with common-mode feedback on cap_cmim, 16 times its current in fast mode |
 | vga_bias | cells/vga_bias.spice | weak-inversion beta multiplier with start-up and a start-up detector |

@@ -2,7 +2,7 @@
 
 medley-gain is a dB-linear variable gain amplifier for the analog front end of a multi-lane optical receiver, delivered as a hard macro in IHP SG13G2. You drive it from the transimpedance stage through 50 ohm per side, and it drives the next stage's sampler, 200 fF per side. One control pin sets the gain over more than 18 dB on a dB-linear law, with at least 300 MHz of bandwidth at maximum gain. Between bursts you power it down with en, and it wakes to a settled gain and offset in under 2 us.
 
-The gain comes from a DC-coupled cascade of three stages built from one gate-tuned unit cell: S1, two unit halves with the offset feedback pair and a common-mode servo of their own, then S2 of two unit cells and S3 of four. Each cell's NMOS and PMOS loads are tuned by the complementary voltages vcn and vcp, which the control-voltage generator derives from vctrl. An offset-cancellation loop around the cascade removes the input offset, a beta-multiplier biases every block, and a small sequencer holds the offset loop in a fast-settle mode after enable and then releases it.
+The gain comes from a DC-coupled cascade of three stages built from one gate-tuned unit cell: S1, two halves of the unit cell with a lighter degeneration resistor, the offset feedback pair and a common-mode servo of their own, then S2 of two unit cells and S3 of four. Each cell's NMOS and PMOS loads are tuned by the complementary voltages vcn and vcp, which the control-voltage generator derives from vctrl. An offset-cancellation loop around the cascade removes the input offset, a beta-multiplier biases every block, and a small sequencer holds the offset loop in a fast-settle mode after enable and then releases it.
 
 ## Pins
 
