@@ -375,9 +375,9 @@ review above.
      - At ss_cold and vctrl 0.1 V the gain still moves by 0.15 dB at the end of the wake
        record, so the wake time was judged against an unsettled value.
      - Minor
-     - The wake measurement fails when the gain of the record's last 0.5 us moves by more than
-       0.1 dB, and the record runs 4 us. S1's servo capacitor is tied to vcp, so the trim no
-       longer travels from vdd at every wake-up (``doc/notes/vga_core-s1-servo-wake.md``).
+     - The wake measurement judges every window against the settled gain of the same circuit
+       (P7). S1's servo capacitor is tied to vcp, so the trim no longer travels from vdd at
+       every wake-up (``doc/notes/vga_core-s1-servo-wake.md``).
      - Rows ``wake`` and ``wake_mismatch``.
    * - P7
      - At the top of the control range the gain crept 0.18 dB below its settled value for over
@@ -388,3 +388,8 @@ review above.
        and stronger converter resets (``doc/notes/vga_ctrl-top-of-range-and-short-restart.md``).
      - Rows ``wake`` and ``control_step`` judged against the settled gain, and project rows
        ``wake_restart_short`` and ``ready_after_restart_short``.
+   * - P8
+     - With slow transistors and fast passives at 1.08 V the maximum gain was 15.5 dB.
+     - Serious
+     - S1's degeneration resistor halved (``doc/notes/vga_core-gain-fast-passives.md``).
+     - Row ``gain_max`` of ``benches/crossings.toml`` at both 1.08 V crossings.
