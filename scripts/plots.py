@@ -109,7 +109,7 @@ def wake_plot(spec, path, run):
     axes.axvline(0.1, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlabel("time (us), en rises at 0.1 us")
     axes.set_ylabel("differential output (mV)")
-    axes.set_title("Wake-up at tt, vctrl 0.5 V, 10 mVppd 50 MHz input")
+    axes.set_title("Wake-up at tt, vctrl 0.5 V, 10 mVppd 12.5 MHz input")
     axes.grid(True, alpha=0.3)
     finish(figure, path, run)
 

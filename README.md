@@ -24,46 +24,48 @@ Every row of the specification and every project row, with its worst figure over
 
 | Row | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| span | at least 18 dB | 22.726 dB | ss_hot | extracted core | ca3c50d |
-| gain_max | at least 16 dB | 16.607 dB | ss_hot | extracted core | ca3c50d |
-| gain_error | at most 1 dB | 0.3914 dB | ss_hot | extracted core | ca3c50d |
-| bandwidth | at least 300 MHz | 327.84 MHz | ss_cold | extracted core | ca3c50d |
-| p1db | at least 250 mVppd | 473.9 mVppd | ss_cold | extracted core | ca3c50d |
-| noise | at most 15 nV/rtHz | 8.8371 nV/rtHz | ss_hot | extracted core | ca3c50d |
-| low_corner | at most 2 MHz | 0.5338 MHz | ff_cold | extracted core | ca3c50d |
-| wake | at most 2 us | 1.6 us | ss_cold vctrl=0.1 | extracted core | ca3c50d |
-| wake_mismatch | at most 2 us | 1.36 us | tt vctrl=0.9 sample 3 | extracted core | ca3c50d |
-| power | at most 3.6 mW | 2.9349 mW | tt | extracted core | ca3c50d |
-| powerdown_current | reported | 1.7187 uA | ff_hot | extracted core | ca3c50d |
-| tail_headroom | at least 100 mV | 162.82 mV | ss_cold | extracted core | ca3c50d |
-| function_typical | at least 16 dB | 17.959 dB | tt | extracted core, whole macro | ca3c50d |
-| function | at least 16 dB | 16.288 dB | ss_hot | extracted core, whole macro | ca3c50d |
-| stability | at least 45 deg | 51.69 deg | ss_cold | extracted core | ca3c50d |
-| startup | at most 1 us | 0.3225 us | ss_hot | schematic bias with the analog top as its load | ca3c50d |
-| model_agreement | at most 0.5 dB | 0.2148 dB | ff_cold | model against the extracted core | ca3c50d |
-| im3 | at most -45 dBc (stretch) | -58.97 dBc | ss_cold | model | ca3c50d |
-| sequencer_bench | at most 0 | 0 | tt | Icarus, and d_cosim around the model | ca3c50d |
-| sequencer_unknown | at most 0 | 0 | tt | Icarus, and d_cosim around the model | ca3c50d |
-| sequencer_setup_slack | at least 0 ns | 11.226 ns | slow and fast Liberty corners | routed sequencer | ca3c50d |
-| sequencer_hold_slack | at least 0 ns | 0.096 ns | slow and fast Liberty corners | routed sequencer | ca3c50d |
-| sequencer_route | at most 0 | 0 | slow and fast Liberty corners | routed sequencer | ca3c50d |
-| span_mismatch | at least 18 dB | 21.945 dB | tt sample 4 | extracted core | ca3c50d |
-| gain_error_mismatch | at most 1 dB | 0.6732 dB | tt sample 1 | extracted core | ca3c50d |
-| gain_max_mismatch | at least 16 dB | 17.661 dB | tt sample 9 | extracted core | ca3c50d |
-| control_step | at most 1.35 us | 1.32 us | ss_hot | extracted core | ca3c50d |
-| supply_step | at most 0.5 us | 0.69 us (missed, pending) | ss_hot | extracted core | ca3c50d |
-| wake_restart | at most 2 us | 1.08 us | ss_cold vctrl=0.5 | extracted core | ca3c50d |
-| wake_offset_negative | at most 2 us | 1.6 us | ss_cold offset_mv=-10 vctrl=0.1 | extracted core | ca3c50d |
-| ready_after_wake | at least 0 us | 0.4874 us | ss_cold vctrl=0.9 | extracted core | ca3c50d |
-| ready_after_wake_mismatch | at least 0 us | 0.6462 us | tt vctrl=0.9 sample 3 | extracted core | ca3c50d |
-| ready_after_restart | at least 0 us | 1.008 us | ss_cold vctrl=0.5 | extracted core | ca3c50d |
-| current_balance | at least 10 % | 25.437 % | ss_cold | extracted core | ca3c50d |
-| law_span | at least 6 dB | 7.4764 dB | ss_hot | schematic, one unit cell on the generator | ca3c50d |
-| law_error | at most 0.33 dB | 0.0966 dB | ff_hot | schematic, one unit cell on the generator | ca3c50d |
-| peaking | at most 0.5 dB | 1.678 dB (missed, pending) | ff_cold | extracted core | ca3c50d |
-| core_bandwidth | at least 300 MHz | 327.84 MHz | ss_cold | extracted core alone (signoff/vga_core.toml) | ca3c50d |
+| span | at least 18 dB | 22.4045 dB | ss_hot | extracted core | d044bf4 |
+| gain_max | at least 16 dB | 17.4285 dB | ss_hot | extracted core | d044bf4 |
+| gain_error | at most 1 dB | 0.3331 dB | ss_hot | extracted core | d044bf4 |
+| bandwidth | at least 300 MHz | 319.02 MHz | ss_cold | extracted core | d044bf4 |
+| p1db | at least 250 mVppd | 418.44 mVppd | ss_cold | extracted core | d044bf4 |
+| noise | at most 15 nV/rtHz | 7.88961 nV/rtHz | ss_hot | extracted core | d044bf4 |
+| low_corner | at most 2 MHz | 0.5152 MHz | ff_cold | extracted core | d044bf4 |
+| wake | at most 2 us | 1.64 us | ss_cold vctrl=0.1 | extracted core | d044bf4 |
+| wake_mismatch | at most 2 us | 1.2 us | tt vctrl=0.9 sample 9 | extracted core | d044bf4 |
+| power | at most 3.6 mW | 2.93542 mW | tt | extracted core | d044bf4 |
+| powerdown_current | reported | 1.71625 uA | ff_hot | extracted core | d044bf4 |
+| tail_headroom | at least 100 mV | 162.825 mV | ss_cold | extracted core | d044bf4 |
+| function_typical | at least 16 dB | 19.04 dB | tt | extracted core, whole macro | d044bf4 |
+| function | at least 16 dB | 17.408 dB | ss_hot | extracted core, whole macro | d044bf4 |
+| stability | at least 45 deg | 51.58 deg | ff_cold | extracted core | d044bf4 |
+| startup | at most 1 us | 0.3223 us | ss_hot | schematic bias with the analog top as its load | d044bf4 |
+| model_agreement | at most 0.5 dB | 0.256 dB | ss_cold | model against the extracted core | d044bf4 |
+| im3 | at most -45 dBc (stretch) | -56.96 dBc | ss_cold | model | d044bf4 |
+| sequencer_bench | at most 0 | 0 | tt | Icarus, and d_cosim around the model | d044bf4 |
+| sequencer_unknown | at most 0 | 0 | tt | Icarus, and d_cosim around the model | d044bf4 |
+| sequencer_setup_slack | at least 0 ns | 11.226 ns | slow and fast Liberty corners | routed sequencer | d044bf4 |
+| sequencer_hold_slack | at least 0 ns | 0.096 ns | slow and fast Liberty corners | routed sequencer | d044bf4 |
+| sequencer_route | at most 0 | 0 | slow and fast Liberty corners | routed sequencer | d044bf4 |
+| span_mismatch | at least 18 dB | 21.2581 dB | tt sample 6 | extracted core | d044bf4 |
+| gain_error_mismatch | at most 1 dB | 0.722 dB | tt sample 6 | extracted core | d044bf4 |
+| gain_max_mismatch | at least 16 dB | 18.5659 dB | tt sample 4 | extracted core | d044bf4 |
+| control_step | at most 1.35 us | 1.24 us | ss_cold | extracted core | d044bf4 |
+| supply_step | at most 0.5 us | 0.64 us (missed, pending) | ss_hot | extracted core | d044bf4 |
+| wake_restart | at most 2 us | 1.16 us | ss_cold vctrl=0.5 | extracted core | d044bf4 |
+| wake_restart_short | at most 2 us | 1.52 us | ss_cold enable_us=4 low_ns=10 vctrl=0.1 | extracted core | d044bf4 |
+| wake_offset_negative | at most 2 us | 1.64 us | ss_cold offset_mv=-10 vctrl=0.1 | extracted core | d044bf4 |
+| ready_after_wake | at least 0 us | 0.4458 us | ss_cold vctrl=0.1 | extracted core | d044bf4 |
+| ready_after_wake_mismatch | at least 0 us | 0.8051 us | tt vctrl=0.9 sample 9 | extracted core | d044bf4 |
+| ready_after_restart | at least 0 us | 0.9275 us | ss_cold vctrl=0.5 | extracted core | d044bf4 |
+| ready_after_restart_short | at least 0 us | 0.4955 us | ss_cold enable_us=4 low_ns=10 vctrl=0.1 | extracted core | d044bf4 |
+| current_balance | at least 10 % | 25.2574 % | ss_cold | extracted core | d044bf4 |
+| law_span | at least 6 dB | 7.4078 dB | ss_hot | schematic, one unit cell on the generator | d044bf4 |
+| law_error | at most 0.33 dB | 0.0895 dB | ss_cold | schematic, one unit cell on the generator | d044bf4 |
+| peaking | at most 0.5 dB | 1.269 dB (missed, pending) | ff_cold | extracted core | d044bf4 |
+| core_bandwidth | at least 300 MHz | 319.02 MHz | ss_cold | extracted core alone (signoff/vga_core.toml) | d044bf4 |
 
-Two project rows are missed and stand in signoff/pending with their causes: peaking (1.68 dB at vctrl 0.1 V, ff_cold) and supply_step (0.69 us at vctrl 0.1 V, ss_hot). The drawn generator, offset loop and bias are not built yet and are listed there as well. Targets beyond the limits that are missed while the limit holds: the maximum gain at ss_hot (16.61 dB against 16.8 dB), the extracted bandwidth at ss_cold (327.8 MHz against 340 MHz) and the control step's 0.5 us aim (1.32 us). doc/datasheet.md gives the same figures with the curves.
+Two project rows are missed and stand in signoff/pending with their causes: peaking (1.27 dB at vctrl 0.1 V, ff_cold) and supply_step (0.64 us at vctrl 0.1 V, ss_hot). The drawn generator, offset loop and bias are not built yet and are listed there as well, and so is the crossing of slow transistors with fast passives at 1.32 V and -20 C, where the gain bench's operating points near the top of the range do not converge (doc/notes/crossings.md). At the same crossing at 1.08 V the maximum gain is 16.22 dB at 85 C and 16.51 dB at -20 C, outside CI. Targets beyond the limits that are missed while the limit holds: the extracted bandwidth at ss_cold (319.0 MHz against 340 MHz) and the control step's 0.5 us aim (1.24 us, each step timed from a settled level against the settled gain). doc/datasheet.md gives the same figures with the curves.
 
 ## Blocks
 
@@ -116,7 +118,7 @@ Two commands do the whole set-up and run on a fresh machine, from the project's 
 | `make` | compiles the sequencer for d_cosim and the behavioural model, and runs the main job, `signoff run` on every configuration in signoff/ |
 | `make test` | runs the pytest suite of the measurement code, then `signoff run` on every configuration |
 
-`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. The whole `.ci/run` of commit ca3c50d on a clean clone with an empty HOME took 18.9 minutes on 8 cores (spec stage 871 s, planted faults 230 s, the core's own configuration about 1.5 minutes) and ended SIGNOFF OPEN for signoff/vga.toml, with the two pending rows as its only failures, and SIGNOFF PASS for signoff/vga_core.toml. The CPU time of every bench before and after the time steps, tones, node sets and solver were chosen is in doc/notes/ci-duration.md, and doc/notes/operating-points.md says how the operating points converge without ngspice's transient fallback.
+`.ci/run` installs what is missing (gdstk for KLayout's Python among it) and calls `make test`. The drawn core needs KLayout's Python with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, which signoff runs. The whole `.ci/run` of commit d044bf4 on a clean clone with an empty HOME took 22.2 minutes on 8 cores (spec stage 1172 s, planted faults 118 s, the core's own configuration under a minute) and ended SIGNOFF OPEN for signoff/vga.toml, with the two pending rows as its only failures, and SIGNOFF PASS for signoff/vga_core.toml. The CPU time of every bench before and after the time steps, tones, node sets and solver were chosen is in doc/notes/ci-duration.md, and doc/notes/operating-points.md says how the operating points converge without ngspice's transient fallback.
 
 | Target | What it does |
 |---|---|

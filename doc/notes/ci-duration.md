@@ -86,3 +86,7 @@ The node sets, the 1 Tohm shunt and KLU came after the tones and steps above (do
 The runs of signoff/vga.toml now take 6,660 s in all, against about 30,600 s of decks alone in the CI of 3fe8537. The whole `.ci/run` of ca3c50d took 1,133 s (18.9 minutes) on 8 cores: spec stage 871 s, planted faults 230 s (the model bench at five corners for fault_circuit_model is most of it), and signoff/vga_core.toml about 90 s, with pytest, the sequencer and model builds and the layout in the rest. On a machine of 2 cores the same runs would take about an hour, within CI's two hours.
 
 The stability bench is the longest single run (241 s at tt), because at tt and the hot corners its 46 operating points still fall back to dynamic gmin stepping.
+
+## Settled-gain benches
+
+The wake and restart benches now run a second, short deck for the settled gain, and control_step runs one transient a step from a settled level (doc/notes/wake-offset-and-ready.md, doc/notes/control-step-settling.md). In the `.ci/run` of d044bf4 on a clean clone, with eight runs at once on 8 cores, a wake run at ss_cold and vctrl 0.1 V took 89 s of wall time, the restart inside the fast window 115 s, the restart of a settled amplifier after a 10 ns pulse, whose record is 8 us long, 150 s, and control_step at ss_hot 229 s. The settled point's operating point starts from the enabled top's node sets and takes about 4 s. The spec stage took 1172 s and the whole run 1331 s, against 871 s and 1133 s in the run of ca3c50d.

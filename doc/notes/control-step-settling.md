@@ -28,23 +28,23 @@ With 2.8 us after the edge, the bench therefore reads settling times up to 2.5 u
 
 ## Figures
 
-Run with `signoff sim signoff/vga.toml control_step --corner CORNER --samples 0 --out build/x/CORNER` at each corner on commit 277c5ff, extracted core with the generator, the offset loop and the bias on their schematics with estimated wire loads.
+These come from the `.ci/run` of d044bf4 on a clean clone, with the generator's standing output current and the core's lighter S1 degeneration (doc/notes/vga_ctrl-top-of-range-and-short-restart.md, doc/notes/vga_core-gain-fast-passives.md), extracted core with the generator, the offset loop and the bias on their schematics with estimated wire loads.
 
-| Corner | 0.1 to 0.5 V | 0.5 to 0.9 V | 0.9 to 0.5 V | 0.5 to 0.1 V | 0.1 to 0.9 V | 0.9 to 0.1 V | time_us | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.66 us | 1.40 us | 0.56 us | 0.62 us | 1.54 us | 0.58 us | 1.54 us | 261 s |
-| ss_cold | 0.68 us | 1.46 us | 0.86 us | 1.16 us | 1.60 us | 1.32 us | 1.60 us | 251 s |
-| ss_hot | 0.78 us | 1.78 us | 0.90 us | 0.72 us | 1.94 us | 1.08 us | 1.94 us | 256 s |
-| ff_cold | 0.56 us | 1.16 us | 0.50 us | 0.58 us | 1.28 us | 0.62 us | 1.28 us | 238 s |
-| ff_hot | 0.68 us | 1.16 us | 0.56 us | 0.74 us | 1.28 us | 0.80 us | 1.28 us | 235 s |
+| Corner | 0.1 to 0.5 V | 0.5 to 0.9 V | 0.9 to 0.5 V | 0.5 to 0.1 V | 0.1 to 0.9 V | 0.9 to 0.1 V | time_us |
+|---|---|---|---|---|---|---|---|
+| tt | 0.58 us | 0.80 us | 0.40 us | 0.58 us | 0.94 us | 0.54 us | 0.94 us |
+| ss_cold | 0.68 us | 0.86 us | 0.70 us | 1.12 us | 0.98 us | 1.24 us | 1.24 us |
+| ss_hot | 0.58 us | 1.06 us | 0.82 us | 0.66 us | 1.22 us | 0.96 us | 1.22 us |
+| ff_cold | 0.52 us | 0.64 us | 0.36 us | 0.56 us | 0.74 us | 0.62 us | 0.74 us |
+| ff_hot | 0.62 us | 0.74 us | 0.38 us | 0.68 us | 0.86 us | 0.74 us | 0.86 us |
 
-CPU is the user time of the whole `signoff sim` run, with three runs at once (tt, ss_cold, ss_hot) and then two on a machine of 8 cores shared with other simulations. Every start check held within 0.05 dB, the gain at 0.9 V lying 0.02 to 0.05 dB below the ac gain and at 0.1 and 0.5 V within 0.02 dB of it.
+The control_step row (at most 1.35 us) is met at every corner. The aim of 0.5 us is missed, the slowest step being 0.9 to 0.1 V at ss_cold.
 
-The control_step row (at most 1.35 us) is missed at tt, ss_cold and ss_hot and met at ff_cold and ff_hot.
+Before the generator's repair, on commit 277c5ff with the same bench (`signoff sim signoff/vga.toml control_step --corner CORNER --samples 0`), the slowest steps were 1.54 us at tt, 1.60 us at ss_cold, 1.94 us at ss_hot and 1.28 us at ff_cold and ff_hot, all of them steps up to 0.9 V, and each run took 235 to 261 s of CPU. Every start check held within 0.05 dB.
 
-## Steps to maximum gain
+## Steps to maximum gain before the repair
 
-Steps up to 0.9 V are the slowest at every corner. At 0.9 V, the generator's knee, the NMOS loads carry almost no current, and the gain approaches its settled value on a slow tail. At ss_hot the 0.1 to 0.9 V record is still 0.28 dB below the settled gain 2.8 us after the edge, and it closes by about 0.02 dB every 0.1 us, so the 0.5 dB band is reached late. The same step's record ends 0.22 dB below at tt, 0.24 dB at ss_cold, 0.18 dB at ff_cold and 0.08 dB at ff_hot. Two more records at ss_hot, made with the bench's deck cut down to them on commit 277c5ff and not kept, show that the tail runs into the ac gain. A 0.1 to 0.9 V step with 8 us after the edge read the same 1.94 us and ended 0.06 dB below the settled gain, still closing, and a record held at 0.9 V for 4 us stayed 0.02 dB below it throughout. Steps down from 0.9 V are faster, but at ss_cold the 0.9 to 0.1 V step undershoots by 1.5 dB and comes back into the band only at 1.32 us.
+On commit 277c5ff steps up to 0.9 V were the slowest at every corner. At 0.9 V, the generator's knee, the NMOS loads carry almost no current, and the gain approaches its settled value on a slow tail. At ss_hot the 0.1 to 0.9 V record is still 0.28 dB below the settled gain 2.8 us after the edge, and it closes by about 0.02 dB every 0.1 us, so the 0.5 dB band is reached late. The same step's record ends 0.22 dB below at tt, 0.24 dB at ss_cold, 0.18 dB at ff_cold and 0.08 dB at ff_hot. Two more records at ss_hot, made with the bench's deck cut down to them on commit 277c5ff and not kept, show that the tail runs into the ac gain. A 0.1 to 0.9 V step with 8 us after the edge read the same 1.94 us and ended 0.06 dB below the settled gain, still closing, and a record held at 0.9 V for 4 us stayed 0.02 dB below it throughout. Steps down from 0.9 V are faster, but at ss_cold the 0.9 to 0.1 V step undershoots by 1.5 dB and comes back into the band only at 1.32 us.
 
 ## Earlier bench
 

@@ -107,3 +107,5 @@ The bandwidth at maximum gain fell by about 10 MHz at every corner, to 318.43 MH
 The model's agreement at ss_cold rose from 0.176 to 0.280 dB, within its limit. Note that the model bench fits one input limit from a unit cell and gives it to all three stages, so S1's model now compresses later than S1 does.
 
 At vctrl 0.1 V the p1db bench's last step at ff_hot compresses by 1.31 dB, against 1.32 dB before, so that level still finds its compression inside its record. It is the smallest of the five corners (1.61 dB at ff_cold, 1.72 dB at tt, 2.11 dB at ss_hot and 7.18 dB at ss_cold).
+
+With the generator's standing output current added afterwards, the crossings give 16.22 dB at 85 C and 16.51 dB at -20 C (doc/notes/crossings.md), and the `.ci/run` of d044bf4 gives a worst maximum gain of 17.43 dB at ss_hot.

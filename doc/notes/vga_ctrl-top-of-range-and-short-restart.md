@@ -37,3 +37,7 @@ Runs of `signoff sim signoff/vga.toml BENCH --corner CORNER --samples 0` on the 
 | supply_step | 0.48 us | | 0.64 us | | |
 
 At ss_cold the restart after the 10 ns pulse at vctrl 0.1 V takes 1.52 us, with ready 0.496 us later, and the restart inside the fast window at vctrl 0.5 V takes 1.16 us. The end of every wake record lies within 0.04 dB of the settled gain. The smallest phase margin is 51.61 degrees at ss_cold and 53.56 degrees at tt (stability bench, vcn loop at vctrl 0.1 V).
+
+With the core's lighter S1 degeneration as well (doc/notes/vga_core-gain-fast-passives.md), the `.ci/run` of d044bf4 on a clean clone gives wake-up times of 0.60 to 1.64 us over every corner and level, the slowest at ss_cold and vctrl 0.1 V, and 1.28 us at ss_cold and vctrl 0.9 V. The restarts take 1.16 and 1.52 us, ready follows the wake-up by 0.45 us or more in every run, and the slowest control step takes 1.24 us.
+
+The standing current also costs compression at maximum gain. The NMOS follower loads now carry a small current there, so on the low side of a large swing they turn on earlier than loads held fully off. The p1db row at maximum gain gives 418 mVppd at ss_cold and 478 to 561 mVppd at the other corners in that run, against 474 and 517 to 651 mVppd in the run of ca3c50d. This cause was inferred from the loads' operating point and was not isolated by a run of its own.
