@@ -10,7 +10,7 @@ The control ratio is r = vctrl/vdd, because the generator divides both vctrl and
 
 | Part | Equation |
 |---|---|
-| Generator law | I_N = I_0 (exp(m (r_hi - r)) - 1), rounded to zero above r_hi |
+| Generator law | I_N = I_0 (exp(m (r_hi - r)) - 1), rounded to zero above r_hi, plus the standing load current I_floor that the generator leaves at the top of the range |
 | vcn | the replica NMOS load carrying I_N with its source at vcm, from the load's EKV law |
 | Load law | I_N = I_spec ln^2(1 + exp((vcn - V_T - n v)/(2 n U))) |
 | vcp | the replica half-cell's balance at vcm: I_P = I_T,replica - g_L (vdd - vcm) - I_N, with I_P = (beta/2)(vdd - vcp - V_TP)^2 (1 + lambda (vdd - v)) |
@@ -29,7 +29,8 @@ The output is a low-impedance copy of S3's node around vcm. S3's fitted pole alr
 
 | Parameter | Meaning | Source |
 |---|---|---|
-| gen_i0, gen_slope, gen_ratio_hi | generator law | generator and bias, DC sweep of vctrl; vcn turned into I_N by the load law at vcm |
+| gen_i0, gen_slope, gen_ratio_hi | generator law | generator and bias, DC sweep of vctrl; vcn turned into I_N by the load law at vcm, less gen_floor |
+| gen_floor | standing load current | the same sweep's I_N at vctrl 0.75 vdd, the top of the range |
 | vcm_ratio | vcm/vdd | the same sweep |
 | replica_tail | replica half-cell's tail | the same sweep, with the unit's supply-branch law |
 | load_ispec, load_vt, load_n, load_u | NMOS follower load | unit cell on a grid of vcn and vcp, current of its vddn pin |
