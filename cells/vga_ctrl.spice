@@ -138,10 +138,11 @@ XMS0 g3 nbias s0s vss sg13_lv_nmos w=2.8u l=4u ng=2
 * output mirror to the replica load, gain of 8 to I_N/2
 * low-voltage cascode input, so the diode and the sink see the same drain voltage
 XMCN outc vcas no vss sg13_lv_nmos w=2u l=0.5u ng=2
-* 0.9 uA/um at L=2u at the largest current; L=2u halves outc's gate area to about 0.5 pF, because
-* the gate's charge after a surge must drain through the diode's own current
+* 0.45 uA/um at the largest current; L=2u halves outc's gate area to about 0.5 pF, because the
+* gate's charge after a surge must drain through the diode's own current
 XMNO no outc vss vss sg13_lv_nmos w=4u l=2u ng=2
-* eight of XMNO; the hot leakage above V_hi is about 130 nA at ff_hot
+* eight of XMNO; at V_hi at ff_hot the replica keeps about 230 nA of its leakage and of the
+* standing copy's error
 XMSO so outc vss vss sg13_lv_nmos w=32u l=2u ng=16
 * eight of XMCN
 XMCO s3 vcas so vss sg13_lv_nmos w=16u l=0.5u ng=8
@@ -149,12 +150,12 @@ XMCO s3 vcas so vss sg13_lv_nmos w=16u l=0.5u ng=8
 * standing current through the output mirror
 * At V_hi the converter's output is zero, so without it outc would sit near vss and a surge would
 * drain on the diode's subthreshold current alone, which held vcn 160 mV high for 2 us at ss_cold.
-* About 60 nA into outc sets the node's time constant near 0.3 us, and eight units into s3 take
-* its mirrored copy back out, so the replica and the cells keep only the mirror's error of about
-* 8% of it, which stays positive and keeps the vcn loop in regulation at the top of the range.
+* About 50 nA into outc sets the node's time constant near 0.3 us, and eight units into s3 take
+* its mirrored copy back out, so the replica and the cells keep only the mirror's error of 8 to
+* 15% of it, which stays positive and keeps the vcn loop in regulation at the top of the range.
 * shared switch, so both sources see the same drop
 XMSTS sts enb vdd vdd sg13_lv_pmos w=1u l=0.13u
-* 60 nA at tt from pbias; 4.8 um2 for about 3% of match
+* 52 nA at tt and 36 nA at ss_cold from pbias; 4.8 um2, long enough for a match of a few percent
 XMSTO outc pbias sts vdd sg13_lv_pmos w=0.6u l=8u
 * eight units of XMSTO into the replica load's source
 XMSTC s3 pbias sts vdd sg13_lv_pmos w=4.8u l=8u ng=8

@@ -19,7 +19,7 @@ A 10 ns en-low pulse let the power-down pulls reset vcn, outc, the offset loop a
 
 ## Fix
 
-- About 60 nA at tt (36 nA at ss_cold) now flows from pbias into outc, and eight matched units take its mirrored copy back out of the replica load's source s3, both behind one enable switch. outc keeps a standing current, so its time constant falls to about 0.3 us, while the cells keep only the mirror's error of the copy. That error is about 8 to 15% of the copy, from the mirror's drain voltages at such low currents, and it stays positive at every corner, so the vcn loop stays in regulation at the top of the range. The output mirror runs at L=2u, which halves outc's gate area.
+- About 52 nA at tt (36 nA at ss_cold) now flows from pbias into outc, and eight matched units take its mirrored copy back out of the replica load's source s3, both behind one enable switch. outc keeps a standing current, so its time constant falls to about 0.3 us, while the cells keep only the mirror's error of the copy. That error is about 8 to 15% of the copy, from the mirror's drain voltages at such low currents, and it stays positive at every corner, so the vcn loop stays in regulation at the top of the range. The output mirror runs at L=2u, which halves outc's gate area.
 - The pull-ups on g1 and g3 are two stacked 4u/0.2u devices each, and the pull-down on d2 two stacked 1u/0.13u devices. They reset the converter within a 10 ns pulse and leak about 1.3 nA and 0.3 nA at ff_hot.
 
 The residual standing current costs maximum gain. Against the previous generator, the small-signal gain at 12.5 MHz at vctrl 0.9 V falls by 0.20 dB at tt, 0.12 dB at ss_cold, 0.20 dB at ss_hot, 0.22 dB at ff_cold and 0.30 dB at ff_hot (operating points of the analog top outside the repository). The model's generator law carries the standing current as a floor, gen_floor, read from the generator's sweep at the top of the range (doc/notes/model.md).
